@@ -1,0 +1,74 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
+CORNERS := tt ss ff
+
+LEAVES := bias ldo shunt_amp sense shunt undershunt
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+MODELS := $(CORNERS:%=build/models/%.spice)
+
+STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC := build/logic/undershunt_filter.spice
+
+PYTHON ?= python3
+SIGNOFF_CORES ?= 8
+STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/loadstep.raw \
+	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw
+
+.PHONY: all netlists models logic main test stress clean
+all: netlists models logic benches/clock_burst.spice
+
+netlists: $(NETLISTS)
+models: $(MODELS)
+
+# xschem needs its own folder in HOME, and parallel runs want the undo buffer in memory
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $< >$(@D)/$*.log 2>&1
+	@test -s $@ || { echo "xschem wrote no netlist for $*: see $(@D)/$*.log"; exit 1; }
+
+logic: $(LOGIC)
+
+# yosys-abc hangs with a long TMPDIR
+build/logic/undershunt_filter.json: rtl/undershunt_filter.sv rtl/synth.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl >/dev/null
+
+$(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
+	python3 tools/logic_spice.py $< $(STDCELLS) --top undershunt_filter -o $@
+
+# every node of the start-up, load-step and shutdown runs at tt, against the 5.5 V rating of the 5 V devices
+stress: $(STRESS)
+	$(PYTHON) tools/device_stress.py $^ --limit 5.5
+
+build/stress/startup_0.raw: benches/startup.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0
+build/stress/startup_10m.raw: benches/startup.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0.01
+build/stress/loadstep.raw: benches/loadstep.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@
+build/stress/shutdown_en.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=0
+build/stress/shutdown_trip.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=1
+
+# the typical-corner power-up and start-up, nominal devices
+main: all
+	signoff sim signoff/weave_shunt.toml dc startup --corner tt --samples 0 -j $(SIGNOFF_CORES)
+
+test: all
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) stress
+	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_CORES); status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+benches/clock_burst.spice: tools/clock_pwl.py
+	$(PYTHON) tools/clock_pwl.py --cycles 16 -o $@
+
+build/models/%.spice:
+	@mkdir -p $(@D)
+	echo ".lib $(COMBINED) $*" >$@
+
+clean:
+	rm -rf build

@@ -1,0 +1,33 @@
+* dc: weave_shunt from power-up to settled DC at iin and iload
+.include ../spice/weave_shunt.spice
+.param iin=0.012 iload=0.005
+.param rload={1.8/max(iload, 1e-7)}
+.param vline={2.2 + 100*iin}
+
+.include common.spice
+.include clock_burst.spice
+
+* current line, rising to iin in 5 us
+iline 0 vin pwl(0 0 5u {iin})
+cin vin 0 1n
+
+* output load
+cout vout 0 2.2n
+rload vout 0 {rload}
+
+xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
+
+.save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped)
+.tran 200n 40u uic
+
+.meas tran vout avg v(vout) from=36u to=40u
+.meas tran vin_settled avg v(vin) from=36u to=40u
+.meas tran vin_err_pct param='(vin_settled - vline) / vline * 100'
+.meas tran iq_amps avg i(vss) from=36u to=40u
+.meas tran iq_ua param='iq_amps * 1e6'
+.meas tran ishunt_amps avg i(vssp) from=36u to=40u
+.meas tran ishunt_ma param='ishunt_amps * 1e3'
+.meas tran vddl avg v(xdut.vddl) from=36u to=40u
+.meas tran x_error_mv avg par('(v(xdut.xanalog.x) - v(vofs)) * 1e3') from=36u to=40u
+.meas tran vin_peak max v(vin)
+.end

@@ -1,0 +1,28 @@
+* share: two modules in parallel on 20 mA, shared VOFS, 4 mA load each
+.include ../spice/weave_shunt.spice
+.include common.spice
+.include clock_burst.spice
+
+iline 0 vin pwl(0 0 5u 20m)
+cin vin 0 1n
+
+* each module's input current in its own ammeter
+vina vin vina 0
+vinb vin vinb 0
+couta vouta 0 2.2n
+coutb voutb 0 2.2n
+rloada vouta 0 450
+rloadb voutb 0 450
+
+xa vina vouta vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usa trippeda weave_shunt
+xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shunt
+
+.save v(vin) i(vina) i(vinb) v(vouta) v(voutb)
+.tran 200n 40u uic
+
+.meas tran iin_a avg i(vina) from=36u to=40u
+.meas tran iin_b avg i(vinb) from=36u to=40u
+.meas tran err_pct param='max(abs(iin_a - 10m), abs(iin_b - 10m)) / 10m * 100'
+.meas tran vouta_end avg v(vouta) from=36u to=40u
+.meas tran voutb_end avg v(voutb) from=36u to=40u
+.end
