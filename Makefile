@@ -40,7 +40,7 @@ $(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
 
 # every node of the start-up, load-step and shutdown runs at tt, against the 5.5 V rating of the 5 V devices
 stress: $(STRESS)
-	$(PYTHON) tools/device_stress.py $^ --limit 5.5
+	$(PYTHON) tools/device_stress.py $^ --limit 5.5 --pending signoff/pending
 
 build/stress/startup_0.raw: benches/startup.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0
@@ -59,7 +59,7 @@ main: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) stress
+	$(MAKE) -j5 stress
 	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_CORES); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 

@@ -7,10 +7,10 @@
 iline 0 vin pwl(0 0 5u {iin})
 cin vin 0 1n
 
-* The load sinks iin - 2 mA from 15 us, whatever VOUT's corner value, then 2.5 mA more over 40 us,
+* The load sinks iin - 2 mA from 15 us, whatever VOUT's corner value, then 2.5 mA more over 80 us,
 * which passes the trip before blanking ends. Its knee near 0 V keeps it off during power-up.
 cout vout 0 2.2n
-bload vout 0 i={((iin - 2m) * min(1, max(0, (time - 15u) / 5u)) + 2.5m * min(1, max(0, (time - 30u) / 40u))) * min(1, max(v(vout), 0) / 0.3)}
+bload vout 0 i={((iin - 2m) * min(1, max(0, (time - 15u) / 5u)) + 2.5m * min(1, max(0, (time - 30u) / 80u))) * min(1, max(v(vout), 0) / 0.3)}
 
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 

@@ -171,7 +171,7 @@ C {lab_pin.sym} 1600 1530 0 1 {name=l101 lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CZ40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 1 {name=l102 lab=LAG}
 C {lab_pin.sym} 2000 1530 0 1 {name=l103 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1500 0 0 {name=MF L=0.5 W=140 nf=14 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1500 0 0 {name=MF L=0.5 W=200 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l104 lab=VIN}
 C {lab_pin.sym} 2380 1500 0 0 {name=l105 lab=OTO}
 C {lab_pin.sym} 2420 1530 0 1 {name=l106 lab=PG}
@@ -206,7 +206,7 @@ C {lab_pin.sym} 1220 1770 0 1 {name=l124 lab=PG}
 C {lab_pin.sym} 1180 1800 0 0 {name=l125 lab=SNK}
 C {lab_pin.sym} 1220 1830 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l127 lab=VSS}
-T {tracking sink, 5x replica} 1240 1840 0 0 0.2 0.2 {}
+T {tracking sink, 5x replica, first of two units} 1240 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MRS L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l128 lab=SNK}
 C {lab_pin.sym} 1580 1800 0 0 {name=l129 lab=STOP}
@@ -286,7 +286,7 @@ C {lab_pin.sym} 780 2400 0 0 {name=l177 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 2400 0 0 {name=CFF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 2370 0 1 {name=l178 lab=VOUT}
 C {lab_pin.sym} 1200 2430 0 1 {name=l179 lab=FB}
-T {divider feed-forward} 1240 2440 0 0 0.2 0.2 {}
+T {divider feed-forward, three units, 5.4 pF} 1240 2440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 2400 0 0 {name=RMI W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 2370 0 1 {name=l180 lab=VIN}
 C {lab_pin.sym} 1600 2430 0 1 {name=l181 lab=MIS}
@@ -408,3 +408,21 @@ C {capa.sym} 1200 3300 0 0 {name=Cw_FB m=1 value=10f footprint=1206 device="cera
 C {lab_pin.sym} 1200 3270 0 1 {name=l255 lab=FB}
 C {lab_pin.sym} 1200 3330 0 1 {name=l256 lab=VSS}
 T {wire load estimate} 1240 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MSP2 L=1 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 3270 0 1 {name=l257 lab=PG}
+C {lab_pin.sym} 1580 3300 0 0 {name=l258 lab=SNK}
+C {lab_pin.sym} 1620 3330 0 1 {name=l259 lab=VSS}
+C {lab_pin.sym} 1620 3300 0 1 {name=l260 lab=VSS}
+T {second tracking sink unit, 10x in all for a fast gate at light load} 1640 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3300 0 0 {name=CFF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3270 0 1 {name=l261 lab=VOUT}
+C {lab_pin.sym} 2000 3330 0 1 {name=l262 lab=FB}
+T {feed-forward, holds FB low-impedance against input feedthrough} 2040 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3300 0 0 {name=CFF3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 3270 0 1 {name=l263 lab=VOUT}
+C {lab_pin.sym} 2400 3330 0 1 {name=l264 lab=FB}
+T {third feed-forward unit} 2440 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
+C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
+T {mirror balance, 70 fF, M4 copies its current into OTO so OTO follows VIN} 2840 3340 0 0 0.2 0.2 {}

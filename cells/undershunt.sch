@@ -23,48 +23,48 @@ C {lab_pin.sym} 480 -30 0 1 {name=l5 lab=VIN}
 C {lab_pin.sym} 440 0 0 0 {name=l6 lab=PB}
 C {lab_pin.sym} 480 30 0 1 {name=l7 lab=SU}
 C {lab_pin.sym} 480 0 0 1 {name=l8 lab=VIN}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MPU W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 0 0 0 {name=MPU W=80 L=8 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l9 lab=SU}
 C {lab_pin.sym} 700 0 0 0 {name=l10 lab=USR}
 C {lab_pin.sym} 740 30 0 1 {name=l11 lab=USR}
 C {lab_pin.sym} 740 0 0 1 {name=l12 lab=SU}
-T {replica diode} 760 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 0 0 0 {name=MPO W=10 L=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {replica diode, L=8 against CLM} 760 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 980 0 0 0 {name=MPO W=80 L=8 nf=8 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 1 {name=l13 lab=SU}
 C {lab_pin.sym} 960 0 0 0 {name=l14 lab=USR}
 C {lab_pin.sym} 1000 30 0 1 {name=l15 lab=RUS}
 C {lab_pin.sym} 1000 0 0 1 {name=l16 lab=SU}
 T {1:1 copy into RUS} 1020 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1240 0 0 0 {name=RUS1 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 0 0 0 {name=RUS1 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 -30 0 0 {name=l17 lab=RUS}
 C {lab_pin.sym} 1240 30 0 0 {name=l18 lab=RUS1}
 C {lab_pin.sym} 1220 0 0 0 {name=l19 lab=VSS}
-T {8 x 30 kohm, trip 5 uA at VREF} 1280 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RUS2 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+T {8 x 31.5 kohm, trip near 4.8 uA at VREF} 1280 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RUS2 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 -30 0 0 {name=l20 lab=RUS1}
 C {lab_pin.sym} 1500 30 0 0 {name=l21 lab=RUS2}
 C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RUS3 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=RUS3 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 170 0 0 {name=l23 lab=RUS2}
 C {lab_pin.sym} 200 230 0 0 {name=l24 lab=RUS3}
 C {lab_pin.sym} 180 200 0 0 {name=l25 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=RUS4 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 460 200 0 0 {name=RUS4 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 460 170 0 0 {name=l26 lab=RUS3}
 C {lab_pin.sym} 460 230 0 0 {name=l27 lab=RUS4}
 C {lab_pin.sym} 440 200 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=RUS5 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 720 200 0 0 {name=RUS5 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 720 170 0 0 {name=l29 lab=RUS4}
 C {lab_pin.sym} 720 230 0 0 {name=l30 lab=RUS5}
 C {lab_pin.sym} 700 200 0 0 {name=l31 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=RUS6 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 980 200 0 0 {name=RUS6 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 980 170 0 0 {name=l32 lab=RUS5}
 C {lab_pin.sym} 980 230 0 0 {name=l33 lab=RUS6}
 C {lab_pin.sym} 960 200 0 0 {name=l34 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1240 200 0 0 {name=RUS7 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 200 0 0 {name=RUS7 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1240 170 0 0 {name=l35 lab=RUS6}
 C {lab_pin.sym} 1240 230 0 0 {name=l36 lab=RUS7}
 C {lab_pin.sym} 1220 200 0 0 {name=l37 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=RUS8 W=0.35 L=29.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1500 200 0 0 {name=RUS8 W=0.35 L=30.7 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 170 0 0 {name=l38 lab=RUS7}
 C {lab_pin.sym} 1500 230 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1480 200 0 0 {name=l40 lab=VSS}

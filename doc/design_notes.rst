@@ -51,6 +51,47 @@ Loop-gain measurement
    crossed 0 dB first read as a 1,000 deg margin, since the running minimum kept its start
    value. The script now starts every case at -820 deg, so such a loop fails its row.
 
+LDO
+---
+
+Replica ratio
+   The replica read 1.18 of its share at 10 mA and five times it at no load, because ngspice
+   chose a model bin from the total width, so the 1,000 um pass and the 1 um replica used other
+   parameters. The pass is now 1,000 fingers of 1 um and the replica one such finger. The kit's
+   ``ngbehavior=hsa``, which signoff sets, bins by finger width, and the block bench sets
+   ``.option wnflag=1`` to the same effect.
+
+Margin of 38 deg at 2 mA with 2.2 nF
+   The sink that tracks the replica made a local positive-feedback loop around the follower,
+   whose gain went above one, and the OTA output peaked. A filter capacitor on the tracking
+   mirror, a lower tracking ratio, a smaller lag resistor and more tail current fixed it.
+
+Turn-off in 16 ns
+   Resetting the reference stepped the OTA output by about 1 V (tail current times the lag
+   resistor), and the follower pulled the pass gate up at once. The reference is no longer
+   reset, and only a current-limited pull-up of about 1 uA raises the gate while the sink is
+   cut, so turn-off under 10 mA takes about 1.4 us.
+
+VIN collapse during soft start
+   A reference ramp from 0 V left the NMOS-input OTA dead below about 0.7 V of common mode,
+   and on waking it drove the pass above the input current, so VIN fell to 1.2 to 1.7 V. The
+   OTA now stays at its 1.2 V common mode, and a current of about 20 uA injected into FB decays
+   to zero, so VOUT rises as 1.8 V less 120 kohm times that current.
+
+Overshoot to 3.4 V at ss, -40 C
+   The start current came out too small, since its diode and mirror were mismatched and a PMOS
+   switch could not pass the low diode voltage, so FB sat under VREF in shutdown and the OTA
+   rested at its floor. Matched 10 um units fed by one NB unit and an NMOS switch fixed it.
+
+Steep start at ss, -40 C, 4 mA
+   The square-law start current made the output ramp steepest at its start, about 2.3 mA into
+   4.7 nF, and VIN collapsed. A 30 kohm source degeneration made the decay close to linear.
+
+Offset at ff, 105 C, 16 mA, no load
+   The OTA output sat 0.12 V under VIN, which put the mirror's output device in triode, and
+   VOUT read 1.838 V. A lower base sink (0.5 uA), a 70 uA minimum load and a wider mirror
+   brought it to 1.819 V.
+
 Bias
 ----
 
@@ -75,7 +116,19 @@ VDDL at slow_cold
 
 Schematic labels
    Two lab_pins placed on one coordinate silently tied the VDDL follower's drain to VSS. The
-   netlist of every leaf is now read back device by device against the intended nets.
+   bias netlist was then read back device by device against the intended nets.
+
+Under-shunt
+-----------
+
+Trip point against VIN
+   The trip moved from 0.58 mA at VIN 2.48 V to 0.50 mA at 3.5 V at ss, -40 C, so with the low
+   resistor corner the slow_cold trip at 4 mA reached 0.69 mA, against the 0.7 mA limit. The
+   1:1 PMOS mirror that copies the replica current into RUS had L=2, and its output sees up to
+   2.3 V more drain voltage than its diode, which raised the copy at high VIN. The mirror is now
+   W=80, L=8, and RUS is 5% larger to centre the trip over the resistor spread. The block bench
+   then gives 0.50 to 0.53 mA at ss, -40 C over VIN 2.48 to 3.5 V, and 0.46 to 0.49 mA at tt
+   over 2.6 to 4.05 V, both with nominal resistors.
 
 Logic
 -----
@@ -110,4 +163,7 @@ Power-up runs
    solver and a 20 ns step limit, three times the budget. The matrix factorisation was half
    of it and the logic's 918 transistors most of the device evaluation. KLU, a 200 ns step
    limit (the clock edges and the circuit still set the real step) and one counter shared by
-   the blanking and the persistence count (671 transistors) brought it to about 45 s.
+   the blanking and the persistence count (671 transistors) brought it to about 45 s. The
+   breakpoints over each clock edge then cost about 120 time points per microsecond, so the dc
+   and share benches clock the logic for 16 cycles, through the release of EN, and then hold
+   the clock low until their DC window at 36 to 40 us. A dc run takes about 55 s.

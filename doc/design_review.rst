@@ -89,8 +89,8 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
      - serious
      - A soft start in the LDO limits the charging current, so the shunt keeps some current
        and VIN stays on its line while the output charges.
-     - ``startup`` prints vin_low; the case at 4 mA with 100 pF in and 4.7 nF out is listed
-       in ``signoff/pending`` until it has its run.
+     - ``startup`` prints vin_low, and the project's row startup_4ma_100p holds the case at
+       4 mA, 2 mA load, 100 pF in and 4.7 nF out to the 50 us of the start-up row.
    * - R2
      - fast_hot, 16 mA, 10 mA load, 100 pF: EN falls and the pass stops within nanoseconds,
        so the freed 10 mA takes VIN past 5.5 V in 15 ns.

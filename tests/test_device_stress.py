@@ -79,3 +79,25 @@ def test_command_fails_over_the_limit(tmp_path):
     raw = write_raw(tmp_path / "over.raw", ["v(a)"], [[0, 6.0]])
     done = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5"], capture_output=True, text=True)
     assert done.returncode == 1 and "OVER" in done.stdout
+
+
+@pytest.mark.parametrize("voltage, rows, code, words", [
+    (6.0, "", 1, "OVER 5.5 V"),
+    (6.0, "stress/over  a known miss with its reason\n", 0, "a listed miss"),
+    (5.0, "stress/over  a known miss with its reason\n", 1, "must go"),
+    (5.0, "# stress/over  a comment is no row\n", 0, "within 5.5 V"),
+])
+def test_listed_misses_pass_and_stale_rows_fail(tmp_path, voltage, rows, code, words):
+    raw = write_raw(tmp_path / "over.raw", ["v(a)"], [[0, voltage]])
+    pending = tmp_path / "pending"
+    pending.write_text(rows)
+    done = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5", "--pending", pending],
+                          capture_output=True, text=True)
+    assert done.returncode == code and words in done.stdout
+
+
+def test_a_missing_pending_list_fails(tmp_path):
+    raw = write_raw(tmp_path / "ok.raw", ["v(a)"], [[0, 1.0]])
+    done = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5", "--pending", tmp_path / "absent"],
+                          capture_output=True, text=True)
+    assert done.returncode == 2

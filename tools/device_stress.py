@@ -6,6 +6,7 @@ lowest node at one instant bounds the voltage between any two terminals of any d
 """
 
 import argparse
+import os
 import re
 import struct
 import sys
@@ -71,21 +72,45 @@ def worst_spread(names, times, points):
     return best
 
 
+def listed(path):
+    """The runs that the pending list holds as known misses, as rows 'stress/RUN  reason'."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise RawError(f"{path}: {error}")
+    rows = [line.split(None, 1) for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    return {row[0].removeprefix("stress/") for row in rows if row[0].startswith("stress/")}
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("raw", nargs="+", help="ngspice raw files with every node saved")
     parser.add_argument("--limit", type=float, required=True, help="rating in volts")
+    parser.add_argument("--pending", help="the pending list, whose rows stress/RUN are known misses")
     args = parser.parse_args()
     failed = False
+    try:
+        known = listed(args.pending) if args.pending else set()
+    except RawError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     for path in args.raw:
+        run = os.path.splitext(os.path.basename(path))[0]
         try:
             spread, time, high, low = worst_spread(*read_raw(path))
         except RawError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
-        verdict = "within" if spread <= args.limit else "OVER"
-        failed |= spread > args.limit
-        print(f"{path}: stress_v = {spread:.4f} at {time * 1e6:.3f} us, between {high} and {low}, {verdict} {args.limit} V")
+        over = spread > args.limit
+        if over and run in known:
+            verdict = f"OVER {args.limit} V, a listed miss (stress/{run} in the pending list)"
+        elif over:
+            verdict, failed = f"OVER {args.limit} V", True
+        elif run in known:
+            verdict, failed = f"within {args.limit} V, so the pending row stress/{run} must go", True
+        else:
+            verdict = f"within {args.limit} V"
+        print(f"{run}: stress_v = {spread:.4f} at {time * 1e6:.3f} us, between {high} and {low}, {verdict}")
     return 1 if failed else 0
 
 

@@ -11,7 +11,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def runnable(deck, params, raw):
+def runnable(deck, params, raw, temp=27):
     """The deck with absolute includes, no .save lines, and the corner's models and parameters."""
     folder = deck.parent.resolve()
     lines = deck.read_text().splitlines()
@@ -28,7 +28,7 @@ def runnable(deck, params, raw):
             continue
         body.append(line)
     cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", ".temp 27", ".option klu", ".param vdd=1.8"]
+    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", f".temp {temp}", ".option klu", ".param vdd=1.8"]
     # .meas runs only without -r, so the raw file is written from a control section, and quit
     # stops batch mode from running the analysis a second time
     control = [".control", "run", f"write {raw}", "quit", ".endc"]
@@ -40,6 +40,7 @@ def main():
     parser.add_argument("deck", type=pathlib.Path)
     parser.add_argument("--raw", type=pathlib.Path, required=True)
     parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, after the deck's own")
+    parser.add_argument("--temp", type=float, default=27)
     args = parser.parse_args()
     params = [item.split("=", 1) for item in args.param]
     if any(len(item) != 2 for item in params):
@@ -48,7 +49,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set ngbehavior=hsa\nset num_threads=1\nset norefvalue\nsetcs sourcepath = ( $sourcepath '{ROOT}' )\n")
     copy = args.raw.with_suffix(".sp")
-    copy.write_text(runnable(args.deck, params, args.raw.name))
+    copy.write_text(runnable(args.deck, params, args.raw.name, args.temp))
     log = args.raw.with_suffix(".log")
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", copy.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)

@@ -49,8 +49,12 @@ cout vout 0 2.2n
 vinj fbt fb dc 0 ac 0
 iinj 0 fb dc 0 ac 0
 
+* input ammeter and admittance drive
+vinm vin vin_ldo dc 0
+iyin 0 vin dc 0 ac 0
+
 vssm vss 0 dc 0
-xldo vin vss vout vref fb fbt pass_en vddl nb pb rp ldo
+xldo vin_ldo vss vout vref fb fbt pass_en vddl nb pb rp ldo
 
 .control
 set num_threads=1
@@ -383,6 +387,35 @@ end
 
 * least phase margin
 echo "pm_deg = $pm_least"
+
+* input admittance with the loop closed, 2.2 nF out
+* The shunt loop sees this in parallel with its 100 pF. Its real part must stay small
+* against 2*pi*f*100 pF (3 to 9 mS) from 5 to 15 MHz, or the two loops trade margin.
+alter cout = 2.2n
+alter @vinj[acmag] = 0
+alter @iinj[acmag] = 0
+alter @iyin[acmag] = 1
+
+alter rload = 900
+ac dec 20 1meg 30meg
+let yin_re_2ma = real(i(vinm)/v(vin))*1e3
+meas ac yin_g_ms_2ma_5mhz find yin_re_2ma at=5meg
+meas ac yin_g_ms_2ma_10mhz find yin_re_2ma at=10meg
+meas ac yin_g_ms_2ma_15mhz find yin_re_2ma at=15meg
+echo "yin_g_ms_2ma_5mhz = $&yin_g_ms_2ma_5mhz"
+echo "yin_g_ms_2ma_10mhz = $&yin_g_ms_2ma_10mhz"
+echo "yin_g_ms_2ma_15mhz = $&yin_g_ms_2ma_15mhz"
+
+alter rload = 180
+ac dec 20 1meg 30meg
+let yin_re_10ma = real(i(vinm)/v(vin))*1e3
+meas ac yin_g_ms_10ma_5mhz find yin_re_10ma at=5meg
+meas ac yin_g_ms_10ma_10mhz find yin_re_10ma at=10meg
+meas ac yin_g_ms_10ma_15mhz find yin_re_10ma at=15meg
+echo "yin_g_ms_10ma_5mhz = $&yin_g_ms_10ma_5mhz"
+echo "yin_g_ms_10ma_10mhz = $&yin_g_ms_10ma_10mhz"
+echo "yin_g_ms_10ma_15mhz = $&yin_g_ms_10ma_15mhz"
+alter @iyin[acmag] = 0
 
 * transients
 save v(vout) v(vin) v(pass_en) @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]
