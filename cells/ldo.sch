@@ -176,7 +176,7 @@ C {lab_pin.sym} 2420 1470 0 1 {name=l104 lab=VIN}
 C {lab_pin.sym} 2380 1500 0 0 {name=l105 lab=OTO}
 C {lab_pin.sym} 2420 1530 0 1 {name=l106 lab=PG}
 C {lab_pin.sym} 2420 1500 0 1 {name=l107 lab=PG}
-T {gate follower, wide for a low VGS, isolated p-well} 2440 1540 0 0 0.2 0.2 {}
+T {gate follower, 200 um for a low VGS at the ceiling, isolated p-well} 2440 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1500 0 0 {name=MSB L=4 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 1470 0 1 {name=l108 lab=SKB}
 C {lab_pin.sym} 2780 1500 0 0 {name=l109 lab=NB}
@@ -413,11 +413,11 @@ C {lab_pin.sym} 1620 3270 0 1 {name=l257 lab=PG}
 C {lab_pin.sym} 1580 3300 0 0 {name=l258 lab=SNK}
 C {lab_pin.sym} 1620 3330 0 1 {name=l259 lab=VSS}
 C {lab_pin.sym} 1620 3300 0 1 {name=l260 lab=VSS}
-T {second tracking sink unit, 10x in all for a fast gate at light load} 1640 3340 0 0 0.2 0.2 {}
+T {second tracking sink unit, 10x in all for a fast gate} 1640 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3300 0 0 {name=CFF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 3270 0 1 {name=l261 lab=VOUT}
 C {lab_pin.sym} 2000 3330 0 1 {name=l262 lab=FB}
-T {feed-forward, holds FB low-impedance against input feedthrough} 2040 3340 0 0 0.2 0.2 {}
+T {feed-forward, keeps FB stiff against input feedthrough} 2040 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3300 0 0 {name=CFF3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 3270 0 1 {name=l263 lab=VOUT}
 C {lab_pin.sym} 2400 3330 0 1 {name=l264 lab=FB}
@@ -425,4 +425,4 @@ T {third feed-forward unit} 2440 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
 C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
-T {mirror balance, 70 fF, M4 copies its current into OTO so OTO follows VIN} 2840 3340 0 0 0.2 0.2 {}
+T {mirror balance, 70 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
