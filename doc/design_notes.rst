@@ -92,6 +92,27 @@ Offset at ff, 105 C, 16 mA, no load
    VOUT read 1.838 V. A lower base sink (0.5 uA), a 70 uA minimum load and a wider mirror
    brought it to 1.819 V.
 
+Two loops at 100 pF
+-------------------
+
+With both loops real, the shunt loop had 38.9 deg at 4 mA in, 2 mA load and 100 pF, and the LDO
+loop 37 deg at 12 mA in, 10 mA load, 100 pF in and 4.7 nF out (tt, ``stab_shunt`` and
+``stab_ldo``). Each had met 45 deg in its block bench against a stand-in for the other. An
+ammeter on the LDO's VIN pin showed why: with its loop closed the LDO's input conductance is
+negative near its crossover, -1.3 mS at 7 MHz and -2.6 mS at 10 MHz, against 4.4 to 6.3 mS
+for 100 pF. The OTA output reaches VIN only through the 15 kohm lag resistor, so the pass gate
+lags VIN by about 1 ns, and the LDO loop turns that lag into a negative conductance below its
+crossover. VIN also coupled into FB by 0.8 to 0.9% through the input pair's gate-drain overlap
+and the soft-start switch. The shunt-regulated VIN in turn peaks at 270 to 290 ohm near 7 MHz
+with 100 pF, which degenerates the pass device at the LDO's crossover.
+
+The LDO now has a 70 fF MIM from the mirror node to VSS, so M4 injects a current that lets the
+OTA output follow VIN, two more feed-forward units that keep FB stiff (5.4 pF in all), a second
+tracking-sink unit that halves the follower's lag, and a 200 um follower that gives back the
+ceiling margin. The least margin is now 46.9 deg (slow_cold, shunt loop, 12 mA in, 10 mA load).
+More capacitance at SGA was tried first and made the shunt loop worse (38.9 to 30.8 deg at
+4 mA, 2 mA load).
+
 Bias
 ----
 

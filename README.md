@@ -27,7 +27,40 @@ triplicated latch switch the output off when the load takes too much of the line
 
 ## Results
 
-RESULTS_TABLE
+The table is the specification table of `signoff run` on commit 2d459cd, every figure from the
+schematic (no layout is extracted yet) over the tt, slow_cold and fast_hot corners and the
+fixed-seed mismatch samples that each row asks for. Rows missed or not measured stand in
+`signoff/pending` with their reasons. The last two rows are the project's own.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output, 12 mA input, 0 and 10 mA load | at least 1.764, at most 1.836 | 1.8144 | V | fast_hot iin=0.012 iload=0.0 | 1.803 | 1.8144 | met on the schematic |
+| Output, 4 mA input, 2 mA load | at least 1.764, at most 1.836 | 0.0070074 | V | fast_hot iin=0.004 iload=0.002 | 0.0070074 | 1.8084 | missed on the schematic |
+| Output, 12 mA input, 0 and 10 mA load, mismatch | at least 1.764, at most 1.836 | 0.0017774 | V | fast_hot iin=0.012 iload=0.01 sample 1 | 0.0017774 | 1.8232 | missed on the schematic |
+| Output, 4 mA input, 2 mA load, mismatch | at least 1.764, at most 1.836 | 0.0068914 | V | fast_hot iin=0.004 iload=0.002 sample 1 | 0.0068914 | 1.8116 | missed on the schematic |
+| Main function: output at 12 mA input, 5 mA load, typical | at least 1.764, at most 1.836 | 1.8064 | V | tt iin=0.012 iload=0.005 | 1.8064 | 1.8064 | met on the schematic |
+| Main function: output at the input-current extremes | at least 1.764, at most 1.836 | 0.0070074 | V | fast_hot iin=0.004 iload=0.002 | 0.0070074 | 1.8187 | missed on the schematic |
+| Input voltage against 2.2 V + 100 ohm x Iin, typical | at least -5, at most 5 | -1.4351 | % | tt iin=0.016 iload=0.002 | -1.4351 | -1.3089 | met on the schematic |
+| Current besides load and shunt, 12 mA input | at most 800 | 587.62 | uA | tt iin=0.012 iload=0.01 | 338.2 | 587.62 | met on the schematic |
+| Shunt loop phase margin, 100 pF to 4.7 nF input | at least 45 | 48.421 | deg | slow_cold iin=0.004 iload=0.002 | 48.421 | 63.867 | met on the schematic |
+| Shunt loop phase margin, 10 mA load | at least 45 | 46.882 | deg | slow_cold iin=0.012 iload=0.01 | 46.882 | 59.6 | met on the schematic |
+| LDO loop phase margin, 2.2 to 4.7 nF output | at least 45 | 51.708 | deg | fast_hot iin=0.004 iload=0.0 | 51.708 | 63.938 | met on the schematic |
+| LDO loop phase margin, 10 mA load | at least 45 | 50.05 | deg | slow_cold iin=0.016 iload=0.01 | 50.05 | 54.227 | met on the schematic |
+| Output deviation, 1 to 9 mA load step, 1 us edges | at most 50 | 40.821 | mV | fast_hot | 22.981 | 40.821 | met on the schematic |
+| Output within 2% after input ramp and enable at 20 us | at most 50 | 44.997 | us | fast_hot iload=0.01 | 32.836 | 44.997 | met on the schematic |
+| Bias start-up after the input passes 2.4 V | at most 10 | 2.5328 | us | fast_hot ramp=1e-06 | 0 | 2.5328 | met on the schematic |
+| Current share, two modules on 20 mA, -40 C | at most 8 | 11.186 | % | tt temp=-40 sample 9 | 0.039299 | 11.186 | missed on the schematic |
+| Under-shunt flag trip point | at least 0.3, at most 0.7 |  | mA |  |  |  | not measured |
+| Model input voltage at 12 mA against the transistors | at least -2, at most 2 |  | % |  |  |  | not measured |
+| Logic self-checking bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Unknown logic outputs after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the logic block | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| DC output resistance, 1 to 9 mA | at most 1 | 0.37637 | ohm | tt | 0.29682 | 0.37637 | met on the schematic (stretch) |
+| Current share, stretch | at most 4 | 11.186 | % | tt temp=-40 sample 9 | 0.039299 | 11.186 | missed on the schematic (stretch) |
+| Input peak as the pass turns off under 10 mA, by EN or by a latched trip, 16 mA input, 100 pF | at most 5.5 | 4.4965 | V | fast_hot event=0 iin=0.016 | 3.6444 | 4.4965 | met on the schematic |
+| Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out | at most 50 |  | us |  |  |  | not measured |
 
 ## Ports
 
