@@ -36,7 +36,7 @@ build/logic/undershunt_filter.json: rtl/undershunt_filter.sv rtl/synth.tcl
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl >/dev/null
 
 $(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
-	python3 tools/logic_spice.py $< $(STDCELLS) --top undershunt_filter -o $@
+	$(PYTHON) tools/logic_spice.py $< $(STDCELLS) --top undershunt_filter -o $@
 
 # every node of the start-up, load-step and shutdown runs at tt, against the 5.5 V rating of the 5 V devices
 stress: $(STRESS)

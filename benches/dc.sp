@@ -17,7 +17,7 @@ rload vout 0 {rload}
 
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
-.save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped)
+.save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped) v(xdut.xanalog.xldo.oto) v(xdut.xanalog.xldo.tail)
 .tran 200n 40u uic
 
 .meas tran vout avg v(vout) from=36u to=40u
@@ -30,4 +30,6 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran vddl avg v(xdut.vddl) from=36u to=40u
 .meas tran x_error_mv avg par('(v(xdut.xanalog.x) - v(vofs)) * 1e3') from=36u to=40u
 .meas tran vin_peak max v(vin)
+.meas tran ota_ceiling_mv avg par('(v(vin) - v(xdut.xanalog.xldo.oto)) * 1e3') from=36u to=40u
+.meas tran ota_floor_mv avg par('(v(xdut.xanalog.xldo.oto) - v(xdut.xanalog.xldo.tail)) * 1e3') from=36u to=40u
 .end

@@ -188,3 +188,24 @@ Power-up runs
    breakpoints over each clock edge then cost about 120 time points per microsecond, so the dc
    and share benches clock the logic for 16 cycles, through the release of EN, and then hold
    the clock low until their DC window at 36 to 40 us. A dc run takes about 55 s.
+
+Open
+----
+
+Latch-off at fast_hot, 4 mA
+   In the full ``signoff run`` of commit 2d459cd the regulator stayed off after power-up at
+   fast_hot with 4 mA in (VOUT 7 mV, the shunt taking the whole input), in the nominal run and
+   in 4 of 8 mismatch samples, and once at 12 mA with 10 mA load. The same point read 1.7685 V
+   before the LDO's loop-balance change. The runs keep no waveforms, and the cause has not
+   been found yet. The rows stand in ``signoff/pending``.
+
+LDO pull-up node below ground
+   ``make stress`` finds the middle node of the LDO's current-limited gate pull-up (two long
+   PMOS devices in series) far below ground when EN falls under load, 13.5 V from the highest
+   node. The node has no defined path while both devices are off. The two shutdown runs stand
+   in ``signoff/pending`` as listed misses.
+
+Current share
+   Two modules on 20 mA share within 0.04 to 11.2% over 10 samples at tt, -40 C, against 8%.
+   The sense path's mismatch is about twice its 1.5% budget, and in one sample both modules
+   latched off as the soft start pulled VIN down at -40 C.
