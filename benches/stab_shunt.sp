@@ -26,14 +26,6 @@ let x_error_mv = (v(xdut.x) - v(vofs)) * 1e3
 let sg_op = v(lg_fwd)
 print vin_op x_error_mv sg_op v(rdy)
 
-* cascode-source poles, gm of each output cascode over its Cc/2
-let pole_n = @m.xdut.xamp.xm18.msky130_fd_pr__nfet_g5v0d10v5[gm] / (2 * pi * (@c.xdut.xamp.xc3.c1[capacitance] + @c.xdut.xamp.xc4.c1[capacitance]))
-let pole_p = @m.xdut.xamp.xm17.msky130_fd_pr__pfet_g5v0d10v5[gm] / (2 * pi * (@c.xdut.xamp.xc1.c1[capacitance] + @c.xdut.xamp.xc2.c1[capacitance]))
-let cascode_pole_mhz = pole_n / 1e6
-if pole_p < pole_n
-  let cascode_pole_mhz = pole_p / 1e6
-end
-print cascode_pole_mhz
 set pm_worst = 1000
 foreach capacitance 100p 470p 1n 2.2n 4.7n
   alter cin $capacitance

@@ -1,16 +1,14 @@
 * weave_shunt_analog: every analog block, with the loop break pairs SGA/SG and FBT/FB as ports
 .include ../build/xschem/bias.spice
 .include ../build/xschem/ldo.spice
-.include ../build/xschem/shunt_amp.spice
-.include ../build/xschem/sense.spice
+.include shunt_core.spice
 .include ../build/xschem/shunt.spice
 .include ../build/xschem/undershunt.spice
 
 .subckt weave_shunt_analog VIN VOUT VSS VSSP VREF VOFS PASS_EN US RDY VDDL SGA SG FBT FB
 xbias VIN VSS VOFS SG NB PB VDDL RDY bias
 xldo VIN VSS VOUT VREF FB FBT PASS_EN VDDL NB PB RP ldo
-xamp VIN VSS VOFS X SGA NB PB shunt_amp
-xsense VIN VSS X RP sense
+xcore VIN VSS VOFS X SGA NB PB RP shunt_core
 * the sense replica of the shunt device sinks its 1/100 straight from X
 xshunt VIN VSSP VOFS SG X USR shunt
 xus VIN VSS VREF VDDL NB PB USR US undershunt
