@@ -14,9 +14,9 @@ LOGIC := build/logic/undershunt_filter.spice
 PYTHON ?= python3
 SIGNOFF_CORES ?= 8
 STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/loadstep.raw \
-	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw
+	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw build/stress/shutdown_persist.raw
 
-.PHONY: all netlists models logic main test stress clean
+.PHONY: all netlists models logic main test stress crossings stepcheck clean
 all: netlists models logic benches/clock_burst.spice
 
 netlists: $(NETLISTS)
@@ -52,6 +52,8 @@ build/stress/shutdown_en.raw: benches/shutdown.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=0
 build/stress/shutdown_trip.raw: benches/shutdown.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=1
+build/stress/shutdown_persist.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=2
 
 # the typical-corner power-up and start-up, nominal devices
 main: all
@@ -62,6 +64,22 @@ test: all
 	$(MAKE) -j5 stress
 	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_CORES); status=$$?; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# Outside CI: the short benches at the crossed corners, and each transient bench at tt with its
+# step limit and with a ten times tighter one. Both keep their logs and tables in build/.
+CROSSING_CORNERS := ss_cold,ff_hot,ss_cold_rc_high,ff_hot_rc_low,sf,fs
+crossings: all
+	@mkdir -p build/crossings
+	signoff sim crossings/crossings.toml dc stab_shunt stab_ldo us_margin bias --corner $(CROSSING_CORNERS) \
+		--samples 0 -j $(SIGNOFF_CORES) --out build/crossings/run 2>&1 | tee build/crossings/summary.txt
+
+TRANSIENTS := dc loadstep startup share undershunt bias shutdown
+stepcheck: all
+	@mkdir -p build/stepcheck
+	for divider in 1 10; do \
+		signoff sim signoff/weave_shunt.toml $(TRANSIENTS) --corner tt --samples 1 --at iin=0.012 --at stepdiv=$$divider \
+			-j $(SIGNOFF_CORES) --out build/stepcheck/div$$divider 2>&1 | tee build/stepcheck/div$$divider.txt; \
+	done
 
 benches/clock_burst.spice: tools/clock_pwl.py
 	$(PYTHON) tools/clock_pwl.py --cycles 16 -o $@

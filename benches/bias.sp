@@ -17,12 +17,14 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 * On the slow ramp VIN passes 2.4 V within the first 300 us even at slow_cold, and RDY follows
 * within microseconds, so the run stops at 500 us
 .param tstop={min(ramp + 20u, 500u)}
-.tran {min(ramp/20, 1u)} {tstop} uic
+.tran {min(ramp/20, 1u)/stepdiv} {tstop} uic
 
 .meas tran t_vin_up when v(vin)=2.4 rise=1
-.meas tran t_rdy when v(xdut.rdy)=0.7 rise=1
-* RDY may rise before VIN reaches 2.4 V, which counts as no delay
-.meas tran start_us param='max(t_rdy - t_vin_up, 0) * 1e6'
-.meas tran vin_peak max v(vin)
+* The last rise counts, so an early glitch of RDY can't stand for the start, and RDY must still be high at the end.
+.meas tran t_rdy when v(xdut.rdy)=0.7 rise=last
+.meas tran rdy_end find v(xdut.rdy) at={tstop - 1u}
 .meas tran vddl_end find v(xdut.vddl) at={tstop - 1u}
+* RDY may rise before VIN reaches 2.4 V, which counts as no delay
+.meas tran start_us param='rdy_end > 1.0 ? max(t_rdy - t_vin_up, 0) * 1e6 : 1e3'
+.meas tran vin_peak max v(vin)
 .end

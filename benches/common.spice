@@ -1,5 +1,7 @@
 * bench sources shared by the weave_shunt benches
 .param ten=8u clk_level={vdd}
+* step limit divider, 10 for the step-convergence runs of make stepcheck
+.param stepdiv=1
 
 * supplies and their ammeters
 vss vss 0 0

@@ -16,13 +16,19 @@ istep vout 0 pwl(0 0 40u 0 41u 8m 60u 8m 61u 0)
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) v(tripped)
-.tran 50n 80u uic
+.tran {50n/stepdiv} 80u uic
 
 .meas tran vout_light avg v(vout) from=36u to=40u
 .meas tran vout_heavy avg v(vout) from=56u to=60u
-.meas tran vout_low min v(vout) from=40u to=61u
-.meas tran vout_high max v(vout) from=60u to=80u
-.meas tran dev_mv param='max(vout_light - vout_low, vout_high - vout_light) * 1e3'
+
+* each edge's window, both directions, against the level before that edge
+.meas tran rise_low min v(vout) from=40u to=60u
+.meas tran rise_high max v(vout) from=40u to=60u
+.meas tran fall_low min v(vout) from=60u to=80u
+.meas tran fall_high max v(vout) from=60u to=80u
+.meas tran dev_rise_mv param='max(vout_light - rise_low, rise_high - vout_light) * 1e3'
+.meas tran dev_fall_mv param='max(vout_heavy - fall_low, fall_high - vout_heavy) * 1e3'
+.meas tran dev_mv param='max(dev_rise_mv, dev_fall_mv)'
 .meas tran rout_ohm param='(vout_light - vout_heavy) / 8m'
 .meas tran vin_peak max v(vin)
 .meas tran vin_low min v(vin) from=36u to=80u

@@ -18,11 +18,13 @@ xa vina vouta vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usa trippeda weave_shu
 xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shunt
 
 .save v(vin) i(vina) i(vinb) v(vouta) v(voutb)
-.tran 200n 40u uic
+.tran {200n/stepdiv} 40u uic
 
 .meas tran iin_a avg i(vina) from=36u to=40u
 .meas tran iin_b avg i(vinb) from=36u to=40u
-.meas tran err_pct param='max(abs(iin_a - 10m), abs(iin_b - 10m)) / 10m * 100'
 .meas tran vouta_end avg v(vouta) from=36u to=40u
 .meas tran voutb_end avg v(voutb) from=36u to=40u
+.meas tran share_pct param='max(abs(iin_a - 10m), abs(iin_b - 10m)) / 10m * 100'
+* Two modules that are both off still split the line evenly, so the share counts only with both outputs in band.
+.meas tran err_pct param='abs(vouta_end - 1.8) < 0.036 ? (abs(voutb_end - 1.8) < 0.036 ? share_pct : 1e3) : 1e3'
 .end

@@ -24,7 +24,15 @@ op
 let vout_op = v(vout)
 let vin_op = v(vin)
 print vout_op vin_op v(rdy)
+
+* the margin counts only at a working operating point: VOUT in its 2% band and RDY high
 set pm_worst = 1000
+if abs(v(vout) - 1.8) > 0.036
+  set pm_worst = -999
+end
+if v(rdy) < 1.0
+  set pm_worst = -999
+end
 foreach input 100p 4.7n
   alter cin $input
   foreach output 2.2n 4.7n

@@ -24,9 +24,18 @@ op
 let vin_op = v(vin)
 let x_error_mv = (v(xdut.x) - v(vofs)) * 1e3
 let sg_op = v(lg_fwd)
-print vin_op x_error_mv sg_op v(rdy)
+let vout_op = v(vout)
+print vin_op vout_op x_error_mv sg_op v(rdy)
 
+* the margin counts only at a working operating point: VOUT in its 2% band and RDY high
 set pm_worst = 1000
+if abs(v(vout) - 1.8) > 0.036
+  set pm_worst = -999
+end
+if v(rdy) < 1.0
+  set pm_worst = -999
+end
+
 foreach capacitance 100p 470p 1n 2.2n 4.7n
   alter cin $capacitance
   alter vlg acmag=1
