@@ -10,6 +10,6 @@ xbias VIN VSS VOFS SG NB PB VDDL RDY bias
 xldo VIN VSS VOUT VREF FB FBT PASS_EN VDDL NB PB RP ldo
 xcore VIN VSS VOFS X SGA NB PB RP shunt_core
 * the sense replica of the shunt device sinks its 1/100 straight from X
-xshunt VIN VSSP VOFS SG X USR shunt
+xshunt VIN VSS VSSP VOFS SG X USR shunt
 xus VIN VSS VREF VDDL NB PB USR US undershunt
 .ends weave_shunt_analog

@@ -10,14 +10,15 @@ vsg sg 0 1.5
 vx rs 0 2.2
 vus usr 0 2.0
 vssp vssp 0 0
-xdut vin vssp vofs sg rs usr shunt
+vss vss 0 0
+xdut vin vss vssp vofs sg rs usr shunt
 
 .control
 set num_threads=1
 foreach vtop 2.47 3.4 4.05
   alter vin dc = $vtop
   dc vsg 0.6 2.4 0.01
-  let ims = i(vssp) + i(vx) + i(vus)
+  let ims = i(vssp)
   let ratio_rs = -i(vx) / (ims + 1e-12)
   let ratio_us = -i(vus) / (ims + 1e-12)
   meas dc sg_4ma when ims=4e-3
@@ -27,6 +28,10 @@ foreach vtop 2.47 3.4 4.05
   meas dc ratio_us_05ma find ratio_us when ims=0.5e-3
   meas dc dm_16ma find v(xdut.dm) when ims=16e-3
   meas dc ds_16ma find v(xdut.ds) when ims=16e-3
+  let strap_mv = v(xdut.rdb) * 1e3
+  let return_mv = v(xdut.ssb) * 1e3
+  meas dc strap_mv_16ma find strap_mv when ims=16e-3
+  meas dc return_mv_16ma find return_mv when ims=16e-3
   echo "vin = $vtop"
   print ims[60] ratio_rs[60] ratio_us[60]
 end

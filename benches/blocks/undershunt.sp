@@ -13,6 +13,7 @@ vddl ddl 0 1.5
 rddl ddl vddl 100
 vx rs 0 2.2
 vssp vssp 0 0
+vss vss 0 0
 
 * bias from unit diodes
 inb vin nb 10u
@@ -20,10 +21,10 @@ xnb nb nb 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1
 ipb pb 0 10u
 xpb pb pb vin vin sky130_fd_pr__pfet_g5v0d10v5 W=10 L=2 nf=1
 
-* gate ramp sweeps the shunt current about 0 to 1.3 mA and back
-vsg sg 0 pwl(0 0.80 200u 0.58 400u 0.80)
-xshunt vin vssp vofs sg rs usr shunt
-xus vin 0 vref vddl nb pb usr us undershunt
+* gate ramp sweeps the shunt current from about 10 mA to zero and back at every corner
+vsg sg 0 pwl(0 1.0 200u 0.4 400u 1.0)
+xshunt vin vss vssp vofs sg rs usr shunt
+xus vin vss vref vddl nb pb usr us undershunt
 cus us 0 5f
 
 .control
@@ -31,14 +32,14 @@ set num_threads=1
 foreach vtop 2.6 3.4 4.05
   alter vin dc = $vtop
   tran 0.2u 400u
-  let ishunt = i(vssp) + i(vx)
+  let ishunt = i(vssp)
   meas tran trip_ma find ishunt when v(us)=0.75 rise=1
   meas tran release_ma find ishunt when v(us)=0.75 fall=1
-  meas tran iq_us avg i(vddl) from=0 to=400u
+  meas tran rus_max max v(xus.rus)
   let trip = trip_ma * 1000
   let release = release_ma * 1000
   echo "vin = $vtop"
-  print trip release
+  print trip release rus_max
 end
 .endc
 .end
