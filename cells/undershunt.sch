@@ -103,24 +103,24 @@ C {lab_pin.sym} 980 570 0 0 {name=l62 lab=RUS15}
 C {lab_pin.sym} 980 630 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 960 600 0 0 {name=l64 lab=VSS}
 T {RUS clamp} 140 700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 800 0 0 {name=MFC W=10 L=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 800 0 0 {name=MFC W=100 L=1 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 770 0 1 {name=l65 lab=VIN}
 C {lab_pin.sym} 220 830 0 1 {name=l66 lab=CG}
 C {lab_pin.sym} 180 800 0 0 {name=l67 lab=VREF}
 C {lab_pin.sym} 220 800 0 1 {name=l68 lab=VSS}
-T {VREF less one NMOS Vgs} 240 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 800 0 0 {name=MFS W=1 L=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {VREF less one NMOS Vgs, weak inversion} 240 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 800 0 0 {name=MFS W=1 L=16 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 480 770 0 1 {name=l69 lab=CG}
 C {lab_pin.sym} 480 830 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 440 800 0 0 {name=l71 lab=NB}
 C {lab_pin.sym} 480 800 0 1 {name=l72 lab=VSS}
-T {1 uA} 500 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 800 0 0 {name=MCL W=4 L=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {0.25 uA} 500 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 720 800 0 0 {name=MCL W=8 L=4 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 770 0 1 {name=l73 lab=RUS}
 C {lab_pin.sym} 740 830 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} 700 800 0 0 {name=l75 lab=CG}
 C {lab_pin.sym} 740 800 0 1 {name=l76 lab=RUS}
-T {clamps RUS near 1.6 V} 760 740 0 0 0.2 0.2 {}
+T {under 0.1 uA at 1.45 V, 4 uA near 1.8 V} 760 740 0 0 0.2 0.2 {}
 T {comparator} 140 900 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 1000 0 0 {name=MHS W=1 L=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 220 970 0 1 {name=l77 lab=RUS}
