@@ -240,20 +240,49 @@ C {lab_pin.sym} 4720 -90 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 4720 -120 0 1 {name=l145 lab=VSS}
 T {pull-down switch} 4760 -90 0 0 0.2 0.2 {}
 T {VDDL follower} 5540 -490 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5600 -400 0 0 {name=MF L=1 W=400 nf=40 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5600 -400 0 0 {name=MF L=1 W=600 nf=60 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 5620 -430 0 1 {name=l146 lab=VIN}
 C {lab_pin.sym} 5580 -400 0 0 {name=l147 lab=VOFS}
 C {lab_pin.sym} 5620 -370 0 1 {name=l148 lab=VDDL}
 C {lab_pin.sym} 5620 -400 0 1 {name=l149 lab=VDDL}
-T {wide for low Vgs at ss cold} 5660 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 -400 0 0 {name=CDL1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5920 -430 0 1 {name=l150 lab=VDDL}
-C {lab_pin.sym} 5920 -370 0 1 {name=l151 lab=VSS}
-T {VDDL decoupling, 1.8 pF} 5980 -370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 -260 0 0 {name=CDL2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {lab_pin.sym} 5600 -290 0 1 {name=l152 lab=VDDL}
-C {lab_pin.sym} 5600 -230 0 1 {name=l153 lab=VSS}
-T {VDDL decoupling, 1.8 pF} 5660 -230 0 0 0.2 0.2 {}
+T {wide for low Vgs at ss cold with the bleed} 5660 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 5920 -400 0 0 {name=MBL L=2 W=1.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 5940 -430 0 1 {name=l158 lab=VDDL}
+C {lab_pin.sym} 5900 -400 0 0 {name=l159 lab=NB}
+C {lab_pin.sym} 5940 -370 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 5940 -400 0 1 {name=l161 lab=VSS}
+T {standing bleed, about 3 uA} 5960 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 -200 0 0 {name=CDL1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5600 -230 0 1 {name=l162 lab=VDDL}
+C {lab_pin.sym} 5600 -170 0 1 {name=l163 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5760 -200 0 0 {name=CDL2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5760 -230 0 1 {name=l164 lab=VDDL}
+C {lab_pin.sym} 5760 -170 0 1 {name=l165 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 -200 0 0 {name=CDL3 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5920 -230 0 1 {name=l166 lab=VDDL}
+C {lab_pin.sym} 5920 -170 0 1 {name=l167 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6080 -200 0 0 {name=CDL4 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6080 -230 0 1 {name=l168 lab=VDDL}
+C {lab_pin.sym} 6080 -170 0 1 {name=l169 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6240 -200 0 0 {name=CDL5 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6240 -230 0 1 {name=l170 lab=VDDL}
+C {lab_pin.sym} 6240 -170 0 1 {name=l171 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5600 -60 0 0 {name=CDL6 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5600 -90 0 1 {name=l172 lab=VDDL}
+C {lab_pin.sym} 5600 -30 0 1 {name=l173 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5760 -60 0 0 {name=CDL7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5760 -90 0 1 {name=l174 lab=VDDL}
+C {lab_pin.sym} 5760 -30 0 1 {name=l175 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5920 -60 0 0 {name=CDL8 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 5920 -90 0 1 {name=l176 lab=VDDL}
+C {lab_pin.sym} 5920 -30 0 1 {name=l177 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6080 -60 0 0 {name=CDL9 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6080 -90 0 1 {name=l178 lab=VDDL}
+C {lab_pin.sym} 6080 -30 0 1 {name=l179 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 6240 -60 0 0 {name=CDL10 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 6240 -90 0 1 {name=l180 lab=VDDL}
+C {lab_pin.sym} 6240 -30 0 1 {name=l181 lab=VSS}
+T {VDDL decoupling, 10 x 1.8 pF} 5540 -290 0 0 0.2 0.2 {}
 T {bias lines} 6440 -490 0 0 0.3 0.3 {}
 C {capa.sym} 6500 -400 0 0 {name=Cw_NB value=50f m=1}
 C {lab_pin.sym} 6500 -430 0 1 {name=l154 lab=NB}

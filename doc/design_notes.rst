@@ -139,6 +139,24 @@ Schematic labels
    Two lab_pins placed on one coordinate silently tied the VDDL follower's drain to VSS. The
    bias netlist was then read back device by device against the intended nets.
 
+VDDL edges
+   In a fast_hot dc run the comparator switched and VDDL fell from 1.78 to 1.57 V within one
+   solver step, and all three tripped copies set with no clock edge. The follower had no
+   standing load and 3.6 pF, so an edge's charge moved VDDL by about 200 mV and nothing pulled
+   it back down after an upward kick. VDDL now carries a 3 uA bleed (MBL, a copy of NB), ten
+   30 x 30 um MIM units (about 18 pF) and a 600 um follower. We kept the bleed small because
+   every microamp of it adds gate drive that VDDL pays for at slow_cold. In the dc run at 4 mA
+   in and 2 mA load, from 8.5 us (RDY high, EN released at 8 us) to the end at 40 us, VDDL
+   stays within these bounds (schematic):
+
+   ==========  ==========  ==========  ==========
+   Corner      Least (V)   Most (V)    Span (mV)
+   ==========  ==========  ==========  ==========
+   slow_cold   1.416       1.423       6.4
+   tt          1.582       1.590       8.0
+   fast_hot    1.769       1.780       10.9
+   ==========  ==========  ==========  ==========
+
 Under-shunt
 -----------
 
@@ -150,6 +168,93 @@ Trip point against VIN
    W=80, L=8, and RUS is 5% larger to centre the trip over the resistor spread. The block bench
    then gives 0.50 to 0.53 mA at ss, -40 C over VIN 2.48 to 3.5 V, and 0.46 to 0.49 mA at tt
    over 2.6 to 4.05 V, both with nominal resistors.
+
+Fold-back at high shunt current
+   The copy mirror's common source SU was fed by two PB units, 11 uA at ff, 105 C. Once the
+   replica asked for more, the copy device went into triode, and RUS fell back to 1.09 to
+   1.10 V, under VREF, from about 2.5 mA of shunt current up to 16 mA. US was then asserted
+   while the shunt carried most of the line. At 4 mA in it was high from power-up, so the
+   persistence filter latched the output off after blanking, which is the fast_hot latch-off
+   listed under Open. The current is now limited in each branch of the mirror instead of at
+   the shared node. MLA (six PB-biased fingers of 2.5 um) limits the replica near 15 uA, three
+   times its current at the trip, and MLB (three fingers) limits the copy near 7.5 uA, so the
+   diode can never starve the copy. Below the limit both carry the same fraction of their
+   saturation current and drop the same few tens of millivolts, which keeps the mirror ratio.
+   The copy is now 1:2 into 504 kohm (16 units), so the trip stays at a replica current near
+   4.8 uA, the hysteresis current is halved to about 0.5 uA (MH at L=8), and the two branches
+   draw at most about 22 uA from VIN at any shunt current.
+
+Limit at the replica cascode
+   A trial netlist limited the replica with a bias-driven gate on its cascode MCU, which would
+   put the limit inside the shunt cell. The cascode then held the replica's drain at 0.26 V at
+   the trip, against 1.26 V on the shunt device's drain, and drain-induced barrier lowering of
+   the L=0.5 device halved the replica current (2.4 instead of 4.8 uA at 0.5 mA, tt), which
+   moved the trip to about 1.1 mA. MCU keeps its gate at VOFS, matching the shunt device's
+   cascode, and the limit sits in the PMOS branches.
+
+RUS clamp
+   MCL, a PMOS from RUS to VSS, clamps RUS. Its gate CG sits one NMOS Vgs under VREF (MFC,
+   100 um in weak inversion on 0.25 uA). The first clamp (4 um wide, CG from a 10 um follower
+   on 1 uA) already took about 1 uA at 1.4 V at tt and 2.5 uA at fast_hot. It ate most of the
+   hysteresis step, and RUS settled only 117 mV above VREF after the release in us_margin at
+   tt. The clamp now takes at most about 0.1 uA at 1.45 V and 4 uA near 1.8 V at every corner.
+   The knee of a single device spreads onset and full clamp by about 0.3 V, so RUS reaches
+   1.87 to 1.96 V at 16 mA in us_margin, above the 1.6 V first aimed at. Every device on RUS
+   is a 5 V device.
+
+Margin over VREF
+   ``us_margin`` ramps the shunt current of the analog blocks (no logic, PASS_EN held high)
+   down to 0.2 mA and up to 16 mA, and prints the least margin of RUS over VREF from 1 us after
+   the rising threshold to the end. RUS settles from its hysteresis step within about 0.3 us, and
+   a window that opens at the release itself reads the step, not the comparator. The figures
+   below are schematic. The trip is the falling threshold from the ``undershunt`` bench at
+   4, 12 and 16 mA in.
+
+   ==========  ==============================  =============  ==========  ==============
+   Corner      Trip at 4, 12, 16 mA in (mA)    Margin (mV)    RUS (V)     US at 16 mA (V)
+   ==========  ==============================  =============  ==========  ==============
+   tt          0.483, 0.470, 0.467             322            1.89        0.000
+   slow_cold   0.615, 0.596, 0.591             305            1.87        0.000
+   fast_hot    0.387, 0.378, 0.373             335            1.96        0.000
+   ==========  ==============================  =============  ==========  ==============
+
+Shunt device returns
+--------------------
+
+Only the shunt device (MS1 to MS5) and its degeneration Rd return on VSSP. The sense replica
+(MS, MCS, RDS) and the under-shunt replica (MU, MCU, RDU) return on VSS, so the quiescent
+current that the benches measure in VSS includes them. The shunt cell has a VSS port for this.
+
+VSSP wiring
+   The VSSP wiring is drawn as RW, 0.3 ohm of metal 1 (res_generic_m1, 10 x 24 um) between the
+   bottom of Rd (node RDB) and the VSSP port. At 16 mA it drops 4.8 mV, 2.5% of the drop across
+   Rd, and a replica that did not see it would err by that much, about 40 mV of VIN.
+
+Replica returns
+   A Kelvin tap at RDB would give the replicas exactly the shunt device's ground, but their
+   current would then flow through RW into VSSP and be booked as shunt current. Each replica
+   instead returns through its own metal-1 strap of 100 times RW (RWS and RWU, 1 x 231.5 um,
+   29.9 ohm), which drops the same voltage at 1/100 of the current and ends on VSS. Both straps
+   are metal 1, so they track over temperature and the resistor corners, and the length allows
+   for the kit's 39 nm width offset on a 1 um strap. In the shunt block bench at tt, 16 mA drops
+   4.78 mV in RW and the sense replica's return drops 4.76 to 4.78 mV over VIN 2.47 to 4.05 V.
+   The strap models simulate in ngspice as plain resistors with their sheet resistance,
+   temperature coefficient and width offset.
+
+Quiescent current
+   The dc bench at tt with 12 mA in now books the replicas in the quiescent current. The
+   previous cells (commit 808bd86) are run in the same deck for comparison, both schematic:
+
+   ===========  =================  ==============  ==================
+   Load         Before (uA)        Now (uA)        Shunt now (mA)
+   ===========  =================  ==============  ==================
+   none         338.2              478.0           11.52
+   10 mA        587.6              615.9           1.36
+   ===========  =================  ==============  ==================
+
+   The rise matches the sense replica (1/100 of the shunt current), the under-shunt replica
+   (up to its 15 uA limit) and the 3 uA VDDL bleed. The input line stays within -1.33 to
+   -1.46% of 2.2 V + 100 ohm x Iin at tt for 4, 12 and 16 mA in with 2 mA load.
 
 Logic
 -----
