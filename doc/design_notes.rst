@@ -147,7 +147,8 @@ VDDL edges
    30 x 30 um MIM units (about 18 pF) and a 600 um follower. We kept the bleed small because
    every microamp of it adds gate drive that VDDL pays for at slow_cold. In the dc run at 4 mA
    in and 2 mA load, from 8.5 us (RDY high, EN released at 8 us) to the end at 40 us, VDDL
-   stays within these bounds (schematic):
+   stays within these bounds (schematic). With the previous cells the same window spanned
+   42 mV at tt and 211 mV at fast_hot, where the latch-off took place.
 
    ==========  ==========  ==========  ==========
    Corner      Least (V)   Most (V)    Span (mV)
@@ -184,6 +185,14 @@ Fold-back at high shunt current
    4.8 uA, the hysteresis current is halved to about 0.5 uA (MH at L=8), and the two branches
    draw at most about 22 uA from VIN at any shunt current.
 
+   The dc bench at fast_hot, 4 mA in and 2 mA load, confirms the cause. With the previous cells
+   (commit 808bd86) US was high at 7.5 us, before EN, with RUS 95 mV under VREF while the shunt
+   took the whole line, and the output ended latched off at 7 mV. At 12 mA in and 10 mA load,
+   mismatch sample 1 latched off the same way, with RUS about 91 mV under VREF before EN. With the
+   present cells US is low before EN, RUS sits 0.59 to 0.67 V above VREF, and VOUT settles at
+   1.800 to 1.809 V in the nominal run and 8 mismatch samples (schematic). At 12 mA in and
+   10 mA load VOUT reads 1.797 to 1.803 V in the nominal run and samples 1 and 2.
+
 Limit at the replica cascode
    A trial netlist limited the replica with a bias-driven gate on its cascode MCU, which would
    put the limit inside the shunt cell. The cascode then held the replica's drain at 0.26 V at
@@ -205,8 +214,9 @@ RUS clamp
 Margin over VREF
    ``us_margin`` ramps the shunt current of the analog blocks (no logic, PASS_EN held high)
    down to 0.2 mA and up to 16 mA, and prints the least margin of RUS over VREF from 1 us after
-   the rising threshold to the end. RUS settles from its hysteresis step within about 0.3 us, and
-   a window that opens at the release itself reads the step, not the comparator. The figures
+   the rising threshold to the end. RUS settles from its hysteresis step within about 0.3 us,
+   and a window opening at the release itself would read that step. A rerun with a 20 ns step
+   gave margins 4 mV (tt) and 10 mV (fast_hot) lower, with the same clamp level. The figures
    below are schematic. The trip is the falling threshold from the ``undershunt`` bench at
    4, 12 and 16 mA in.
 
@@ -252,8 +262,9 @@ Quiescent current
    10 mA        587.6              615.9           1.36
    ===========  =================  ==============  ==================
 
-   The rise matches the sense replica (1/100 of the shunt current), the under-shunt replica
-   (up to its 15 uA limit) and the 3 uA VDDL bleed. The input line stays within -1.33 to
+   The rise is about the sense replica's current (1/100 of the shunt current) plus the
+   under-shunt replica's (up to its 15 uA limit) and the 3 uA VDDL bleed, which add up to
+   133 uA with no load against 140 uA seen, and 30 uA at 10 mA against 28 uA seen. The input line stays within -1.33 to
    -1.46% of 2.2 V + 100 ohm x Iin at tt for 4, 12 and 16 mA in with 2 mA load.
 
 Logic
