@@ -28,6 +28,11 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran ishunt_amps avg i(vssp) from=36u to=40u
 .meas tran ishunt_ma param='ishunt_amps * 1e3'
 .meas tran vddl avg v(xdut.vddl) from=36u to=40u
+* no logic or comparator edge may move VDDL by more than 50 mV once RDY is up and EN released
+.meas tran rdy_window find v(xdut.rdy) at=8.5u
+.meas tran vddl_min min v(xdut.vddl) from=8.5u to=40u
+.meas tran vddl_max max v(xdut.vddl) from=8.5u to=40u
+.meas tran vddl_swing_mv param='(vddl_max - vddl_min) * 1e3'
 .meas tran x_error_mv avg par('(v(xdut.xanalog.x) - v(vofs)) * 1e3') from=36u to=40u
 .meas tran vin_peak max v(vin)
 .meas tran ota_ceiling_mv avg par('(v(vin) - v(xdut.xanalog.xldo.oto)) * 1e3') from=36u to=40u
