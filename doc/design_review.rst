@@ -105,3 +105,146 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
      - The synthesis script marks the three registers keep before any optimisation.
      - ``tests/test_tripped_copies.py`` checks for three flip-flops in the mapped netlist.
        The gate-level upset run is not built yet.
+
+Review of the first circuits
+----------------------------
+
+The first whole-regulator cut was read device by device and its failing runs were traced in
+their waveforms. A review of the revised plan added RV1 to RV4. The benches named here are
+those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR11
+     - fast_hot, 4 mA in, 2 mA load: the comparator's copy mirror starves, RUS folds back
+       under VREF from about 2.5 mA of shunt current up to 16 mA, US is high from power-up
+       and the regulator latches off.
+     - serious
+     - The replica and copy branches each have their own current limit from PB, the copy is
+       1:2 into a doubled RUS, and a PMOS clamp caps RUS.
+     - ``us_margin`` row us_margin (RUS at least 150 mV over VREF above the trip, shunt
+       current up to 16 mA, every corner); ``undershunt`` row undershunt_trip; ``dc`` rows
+       vout_4ma and main_corners at fast_hot.
+   * - DR12
+     - fast_hot dc run: a comparator edge and a 200 mV VDDL dip fall in one solver step and
+       the tripped state sets with no clock edge.
+     - serious
+     - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower. Every transient bench was
+       rerun once with a ten times tighter step limit.
+     - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck``, with both
+       figures recorded in ``doc/design_notes.rst``.
+   * - DR13
+     - tt, -40 C, two modules on 20 mA: 11.2% in sample 9 of 10. The sense path's mismatch
+       is about twice the plan's estimate.
+     - serious
+     - A pass replica of distributed fingers folded 1:1 by a common-centroid mirror with
+       matched drains, shunt-amplifier loads of three times the area.
+     - ``share`` rows share and share_stretch (10 samples, tt and slow_cold at -40 C);
+       ``benches/blocks/share_sigma.sp`` prints the sigma of each contributor.
+   * - DR14
+     - slow_cold, 12 mA in, 10 mA load, 100 pF in, 4.7 nF out: 41.1 deg, a case that the
+       bench did not run.
+     - serious
+     - stab_shunt sweeps 2.2 and 4.7 nF on the output against eight input values from
+       100 pF to 4.7 nF.
+     - ``stab_shunt`` rows pm_shunt and pm_shunt_full_load.
+   * - DR15
+     - The known loop with its sign flipped read 185.9 deg and passed, and a latched-off
+       operating point was judged as well.
+     - serious
+     - ``benches/loopgain.ngs`` returns -999 for positive feedback at low frequency or a
+       crossing with the phase above zero, and keeps the least margin over every 0 dB
+       crossing. Both stab benches judge a margin only with VOUT in its 2% band and RDY high.
+     - ``tests/test_loopgain.py`` (flipped sign, a later crossing with less margin, no
+       crossing, a missing plot); rows pm_shunt and pm_ldo.
+   * - DR16
+     - Both modules latch off and still split the line evenly, so err_pct reads near zero.
+     - serious
+     - err_pct is 1000 unless both outputs are within 2%.
+     - ``share`` rows share and share_stretch.
+   * - DR17
+     - Every bench stopped before blanking ended, so no run showed US held for PERSIST
+       cycles turning the pass off.
+     - serious
+     - ``shutdown`` event 2 servoes the load until the shunt current sits at 0.2 mA, so US
+       persists past blanking and the filter turns the pass off with RDY high throughout.
+     - ``shutdown`` row shutdown_vin (events 0, 1 and 2, every corner); ``make stress``
+       bounds every node of the event 2 run at tt.
+   * - DR18
+     - tt, 12 mA, no load: R3's current, the sense currents and the replicas returned on
+       VSSP and were booked as shunt current.
+     - serious
+     - Only the shunt device and its degeneration return on VSSP. Each replica returns on
+       VSS through a strap of 100 times the VSSP strap's resistance at 1/100 of the current.
+     - ``dc`` row iq (iq_ua in VSS at 12 mA, 0 and 10 mA load); ``benches/blocks/shunt.sp``
+       prints both strap drops.
+   * - RV1
+     - Eight times the load area puts the amplifier's load pole near 26 MHz, inside the
+       shunt loop at 16 mA and 100 pF.
+     - serious
+     - Three times the area.
+     - ``benches/blocks/shunt_amp.sp`` prints the load pole; ``stab_shunt`` at 16 mA and
+       100 pF.
+   * - RV2
+     - The comparator's supply rule had no upper bound, and from VDDL RUS could not pass
+       VREF at slow_cold.
+     - serious
+     - The copy mirror is fed from VIN through two limited branches of about 15 and 7.5 uA,
+       and RUS is clamped.
+     - ``us_margin`` at every corner, printing rus_margin_mv and rus_max.
+   * - RV3
+     - A replica returned on VSS away from the shunt device's source misses 4.8 mV of ground
+       drop at 16 mA, about 40 mV of VIN.
+     - moderate
+     - The replica returns carry their own straps, 100 times the VSSP strap, so both drops
+       agree.
+     - ``dc`` row input_iv_tt with the straps in the schematic; ``benches/blocks/shunt.sp``.
+   * - RV4
+     - A 20 uA VDDL bleed takes VDDL under 1.28 V at slow_cold.
+     - moderate
+     - A 3 uA bleed with 18 pF of MIM and a wider follower.
+     - ``dc`` prints vddl_min at slow_cold.
+   * - M1
+     - loadstep looked only downward on the rising edge and upward on the falling one.
+     - moderate
+     - Each edge's window is read both ways against the level before that edge.
+     - ``loadstep`` row load_step (dev_rise_mv, dev_fall_mv).
+   * - M2
+     - bias.start_us took RDY's first rise with a floor at zero, so a glitch could pass.
+     - moderate
+     - RDY's last rise counts, and RDY must be high at the end of the run.
+     - ``bias`` row bias_startup.
+   * - M3
+     - stab_shunt read the gm of schematic devices, which the extraction renumbers.
+     - moderate
+     - The cascode-source and load poles are printed by the block bench.
+     - ``benches/blocks/shunt_amp.sp``.
+   * - M4
+     - The LDO's gate pull-up had a middle node with no DC path (13.5 V in make stress).
+     - moderate
+     - SWM_FIX
+     - ``make stress`` (shutdown events 0, 1 and 2 at tt).
+   * - M5
+     - Headroom: the LDO tail at slow_cold and 2.48 V, its mirror output at fast_hot and
+       4.05 V, the amplifier's M14 and M16 at slow_cold.
+     - moderate
+     - HEADROOM_FIX
+     - ``dc`` prints ota_floor_mv and ota_ceiling_mv; the block benches print the rest.
+   * - M6
+     - Wire loads were missing on NP, NN, NG2 and VNC, and VSSP had no wire resistance.
+     - moderate
+     - The four nodes are inside the drawn core and take their loads from the extraction.
+       VSSP has a 0.3 ohm strap of the kit's metal resistor.
+     - Every bench of ``signoff/weave_shunt.toml`` simulates the extracted core.
+   * - M7
+     - The input slope is 117 ohm at fast_hot, so VIN is 7% above the line at 16 mA.
+     - moderate
+     - The I-V line is given per corner in the README's results, from the dc runs.
+     - ``dc`` vin_err_pct at every corner (printed); row input_iv_tt at tt.
