@@ -10,14 +10,16 @@ MODELS := $(CORNERS:%=build/models/%.spice)
 
 STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC := build/logic/undershunt_filter.spice
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+CORE_SCHEMATIC := build/core/shunt_core.spice
 
 PYTHON ?= python3
 SIGNOFF_CORES ?= 8
 STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/loadstep.raw \
 	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw
 
-.PHONY: all netlists models logic main test stress clean
-all: netlists models logic benches/clock_burst.spice
+.PHONY: all netlists models logic main test stress clean layout
+all: netlists models logic benches/clock_burst.spice $(CORE_SCHEMATIC)
 
 netlists: $(NETLISTS)
 models: $(MODELS)
@@ -29,6 +31,19 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $*: see $(@D)/$*.log"; exit 1; }
 
 logic: $(LOGIC)
+
+# the drawn core: GDS from the Magic script, and its schematic as one netlist for LVS
+layout: build/layout/shunt_core.gds $(CORE_SCHEMATIC)
+
+build/layout/shunt_core.gds: layout/shunt_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/shunt_core.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no GDS: see $(@D)/shunt_core.log"; exit 1; }
+
+# signoff reads the cell's schematic as one file, so the includes are inlined
+$(CORE_SCHEMATIC): spice/shunt_core.spice build/xschem/shunt_amp.spice build/xschem/sense.spice
+	@mkdir -p $(@D)
+	{ sed '/^\.include/d' spice/shunt_core.spice; cat build/xschem/shunt_amp.spice build/xschem/sense.spice; } >$@
 
 # yosys-abc hangs with a long TMPDIR
 build/logic/undershunt_filter.json: rtl/undershunt_filter.sv rtl/synth.tcl

@@ -82,11 +82,3 @@ C {lab_pin.sym} 740 370 0 1 {name=l53 lab=X}
 C {lab_pin.sym} 700 400 0 0 {name=l54 lab=RP}
 C {lab_pin.sym} 740 430 0 1 {name=l55 lab=VSS}
 C {lab_pin.sym} 740 400 0 1 {name=l56 lab=VSS}
-C {capa.sym} 980 400 0 0 {name=Cw_x value=50f m=1 }
-C {lab_pin.sym} 980 370 0 0 {name=l57 lab=X}
-C {lab_pin.sym} 980 430 0 0 {name=l58 lab=VSS}
-T {wire load estimate} 1020 340 0 0 0.2 0.2 {}
-C {capa.sym} 1240 400 0 0 {name=Cw_rp value=50f m=1 }
-C {lab_pin.sym} 1240 370 0 0 {name=l59 lab=RP}
-C {lab_pin.sym} 1240 430 0 0 {name=l60 lab=VSS}
-T {wire load estimate} 1280 340 0 0 0.2 0.2 {}

@@ -258,15 +258,3 @@ C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=R2 W=0.35 L=26 model=res_hig
 C {lab_pin.sym} 300 1470 0 0 {name=l166 lab=T2}
 C {lab_pin.sym} 300 1530 0 0 {name=l167 lab=T}
 C {lab_pin.sym} 280 1500 0 0 {name=l168 lab=VSS}
-C {capa.sym} 0 1700 0 0 {name=Cw_sga m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1670 0 0 {name=l169 lab=SGA}
-C {lab_pin.sym} 0 1730 0 0 {name=l170 lab=VSS}
-T {wire load estimate} 20 1740 0 0 0.2 0.2 {}
-C {capa.sym} 300 1700 0 0 {name=Cw_pg2 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1670 0 0 {name=l171 lab=PG2}
-C {lab_pin.sym} 300 1730 0 0 {name=l172 lab=VSS}
-T {wire load estimate} 320 1740 0 0 0.2 0.2 {}
-C {capa.sym} 600 1700 0 0 {name=Cw_ng1 m=1 value=30f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1670 0 0 {name=l173 lab=NG1}
-C {lab_pin.sym} 600 1730 0 0 {name=l174 lab=VSS}
-T {wire load estimate} 620 1740 0 0 0.2 0.2 {}
