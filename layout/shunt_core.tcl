@@ -65,6 +65,7 @@ set track_pitch 0.7
 set trunk_pitch 1.0
 set device_gap 3.0
 set channel_margin 1.2
+set mim_clearance 1.5                    ;# capm to unrelated metal3, 1.34 um
 
 proc grid {v} { return [expr {round($v * 200.0) / 200.0}] }
 
@@ -92,7 +93,7 @@ proc via23 {x y} {
 proc via34 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect m3 [expr {$x - 0.21}] [expr {$y - 0.16}] [expr {$x + 0.21}] [expr {$y + 0.16}]
+    rect m3 [expr {$x - 0.3}] [expr {$y - 0.21}] [expr {$x + 0.3}] [expr {$y + 0.21}]
 }
 
 # li guard ring corner to metal3
@@ -197,8 +198,8 @@ proc resistor {inst gen w l ends} {
         stack13 $x $cy
         pin $net $x $cy
     }
-    set tx [expr {$x2 - 0.125 - 0.085}]
-    set ty [expr {$y2 - 0.125 - 0.085}]
+    set tx [expr {$cx + $l / 2.0 + 2.645}]
+    set ty [expr {$cy + $w / 2.0 + 0.565}]
     ring_tap $tx $ty
     pin VSS $tx $ty
     advance $bbox
@@ -210,9 +211,10 @@ proc mim {inst side top bottom dir} {
     set bbox [generate $inst cap_mim_m3_1 [list w $side l $side] $::cursor $::row_base]
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
+    set cy [expr {($y1 + $y2) / 2.0}]
     set top_x [expr {$cx - 2.0}]
-    set bottom_x [expr {$x2 - 0.26}]
-    if {$dir == "up"} { set edge [expr {$y2 - 0.6}] } else { set edge [expr {$y1 + 0.6}] }
+    set bottom_x [expr {$cx + $side / 2.0 + 0.67}]
+    if {$dir == "up"} { set edge [expr {$cy + $side / 2.0 - 0.6}] } else { set edge [expr {$cy - $side / 2.0 + 0.6}] }
     pin $top $top_x $edge m4
     pin $bottom $bottom_x $edge m4
     advance $bbox
@@ -268,7 +270,7 @@ new_row 0.0
 foreach inst {C1 C2} { mim $inst $cc_side NP VIN up }
 foreach inst {C3 C4} { mim $inst $cc_side NN VIN up }
 foreach inst {C5 C6} { mim $inst $vpc_side VPC VSS up }
-set top [channel $row_top 1]
+set top [channel [expr {$row_top + $mim_clearance}] 1]
 
 # degeneration and bias legs
 new_row [expr {$top + 1.0}]
@@ -390,7 +392,7 @@ set top [channel $row_top 1]
 new_row [expr {$top + 2 * $channel_margin + $track_pitch + 1.0}]
 for {set k 1} {$k <= $sga_count} {incr k} { mim CS$k $sga_side SGA VSS down }
 set mim_top $row_top
-channel $row_base -1
+channel [expr {$row_base - $mim_clearance}] -1
 
 # spine: one metal3 trunk for each net that reaches two channels or leaves the cell
 set ports {VIN VSS VOFS X SGA NB PB RP}

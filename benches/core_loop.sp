@@ -1,0 +1,26 @@
+* core_loop: shunt loop closed around shunt_core, X against VOFS at the operating point
+.include ../spice/weave_shunt_analog.spice
+.include common.spice
+.include clock_running.spice
+.param iin=0.012 iload=0.002
+
+iline 0 vin dc {iin}
+cin vin 0 100p
+cout vout 0 2.2n
+rload vout 0 {1.8/max(iload, 1e-7)}
+
+* PASS_EN held high from VDDL, as the logic would
+rpass vddl pass_en 1k
+
+* SGA drives SG directly, and FBT drives FB
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+
+.control
+set num_threads=1
+op
+let vin_op = v(vin)
+let vout_op = v(vout)
+let x_error_mv = (v(xdut.x) - v(vofs)) * 1e3
+print vin_op vout_op x_error_mv v(rdy)
+.endc
+.end
