@@ -45,7 +45,7 @@ set vpcs_w 1.0;  set vpcs_l 2.0          ;# M23
 set vnc_w 1.7;   set vnc_l 2.0           ;# M24
 set vncs_w 5.0;  set vncs_l 2.0          ;# M25
 set cc_side 23.0                         ;# C1 to C4, Cc/2 = 2.1 pF as two units
-set sga_side 30.0;  set sga_count 5      ;# C7 to C11
+set sga_side 30.0                        ;# C7 to C11, one unit each
 set vpc_side 27.0                        ;# C5 and C6
 set rdeg_w 0.35; set rdeg_l 26.0         ;# R1 and R2
 
@@ -129,6 +129,7 @@ proc device_cell {gen params} {
 proc generate {inst gen params x y {turn 0}} {
     lassign [device_cell $gen $params] name half_x half_y
     if {$turn} { lassign [list $half_y $half_x] half_x half_y }
+    if {$::row_height > 2 * $half_y} { set y [expr {$y + $::row_height - 2 * $half_y}] }
     set cx [grid [expr {$x + $half_x}]]
     set cy [grid [expr {$y + $half_y}]]
     box ${cx}um ${cy}um ${cx}um ${cy}um
@@ -206,15 +207,16 @@ proc resistor {inst gen w l ends} {
     return $bbox
 }
 
-# MIM unit: top plate and bottom plate both rise on metal4 from the edge that faces the channel
-proc mim {inst side top bottom dir} {
+# MIM unit at the end of a row: top plate and bottom plate both rise on metal4
+proc mim {inst side top bottom} {
+    set ::row_has_mim 1
     set bbox [generate $inst cap_mim_m3_1 [list w $side l $side] $::cursor $::row_base]
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
     set top_x [expr {$cx - 2.0}]
     set bottom_x [expr {$cx + $side / 2.0 + 0.67}]
-    if {$dir == "up"} { set edge [expr {$cy + $side / 2.0 - 0.6}] } else { set edge [expr {$cy - $side / 2.0 + 0.6}] }
+    set edge [expr {$cy + $side / 2.0 - 0.6}]
     pin $top $top_x $edge m4
     pin $bottom $bottom_x $edge m4
     advance $bbox
@@ -224,6 +226,7 @@ proc mim {inst side top bottom dir} {
 # channel: one metal2 track for each net, risers from the pins end on their track
 set tracks {}
 proc channel {base dir} {
+    if {$::row_has_mim} { set base [expr {$base + $dir * $::mim_clearance}] }
     set nets {}
     foreach p $::pins {
         set net [lindex $p 0]
@@ -256,33 +259,33 @@ proc channel {base dir} {
     return [expr {$base + $dir * (2 * $::channel_margin + ($k - 1) * $::track_pitch)}]
 }
 
-proc new_row {base} {
+# a row of the given height aligns its devices to its top, next to the channel
+proc new_row {base {height 0.0}} {
     set ::row_base $base
+    set ::row_height $height
     set ::row_top $base
+    set ::row_has_mim 0
     set ::cursor 0.0
 }
 
 load shunt_core -silent
 snap internal
 tech unlock *
-# Cc/2 pairs and the VPC filter, bottom plates on VIN for Cc
-new_row 0.0
-foreach inst {C1 C2} { mim $inst $cc_side NP VIN up }
-foreach inst {C3 C4} { mim $inst $cc_side NN VIN up }
-foreach inst {C5 C6} { mim $inst $vpc_side VPC VSS up }
-set top [channel [expr {$row_top + $mim_clearance}] 1]
-
-# degeneration and bias legs
-new_row [expr {$top + 1.0}]
+# degeneration, with the upper Cc/2 pair (bottom plates on VIN) at the end of the row
+new_row 0.0 [expr {$cc_side + 0.5}]
 resistor R1 res_high_po_0p35 $rdeg_w $rdeg_l {T T1}
 resistor R2 res_high_po_0p35 $rdeg_w $rdeg_l {T T2}
+foreach inst {C1 C2} { mim $inst $cc_side NP VIN }
 set top [channel $row_top 1]
 
-new_row [expr {$top + 1.0}]
+# bias legs, the lower Cc/2 pair and one VPC capacitor
+new_row [expr {$top + 1.0}] [expr {$vpc_side + 0.5}]
 mos M3 nfet $tail_w $tail_l {T VSS T} [lrepeat $tail_nf NB] VSS
 mos M21 nfet $vpfs_w $vpfs_l {VPF VSS} {NB} VSS
 mos M23 nfet $vpcs_w $vpcs_l {VPC VSS} {NB} VSS
 mos M24 nfet $vnc_w $vnc_l {VNC VSS} {VNC} VSS
+foreach inst {C3 C4} { mim $inst $cc_side NN VIN }
+mim C5 $vpc_side VPC VSS
 set top [channel $row_top 1]
 
 # input pair in its own p-well at T, A B B A
@@ -308,7 +311,7 @@ set top [channel $row_top 1]
 proc unit_gate {drain} {
     return [dict get {S1 NG1 S2 NG2 S3 NG2 NN NG1} $drain]
 }
-new_row [expr {$top + 1.0}]
+new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
 set columns {VSS VSS}
 set gates {VSS}
 foreach drain $nmir_units {
@@ -318,6 +321,8 @@ foreach drain $nmir_units {
 lappend columns VSS
 lappend gates VSS
 mos MNMIR nfet $nmir_w $nmir_l $columns $gates VSS
+mim C6 $vpc_side VPC VSS
+mim CS1 $sga_side SGA VSS
 set top [channel $row_top 1]
 
 # NMOS cascodes
@@ -326,15 +331,17 @@ proc alternate {a b count} {
     for {set k 0} {$k <= $count} {incr k} { lappend list [expr {$k % 2 ? $b : $a}] }
     return $list
 }
-new_row [expr {$top + 1.0}]
+new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
 mos M8 nfet $ncas_w $ncas_l [alternate NG1 S1 $ncas_nf] [lrepeat $ncas_nf VNC] VSS
 mos M10 nfet $ncas_w $ncas_l [alternate NG2 S2 $ncas_nf] [lrepeat $ncas_nf VNC] VSS
 mos M12 nfet $ncas_w $ncas_l [alternate PG2 S3 $ncas_nf] [lrepeat $ncas_nf VNC] VSS
 mos M18 nfet $ncas_w $ncas_l [alternate SGA NN $out_nf] [lrepeat $out_nf VNC] VSS
+mim CS2 $sga_side SGA VSS
+mim CS3 $sga_side SGA VSS
 set top [channel $row_top 1]
 
 # fold sources M4 and M5 on one diffusion, A B B A, then the fold cascodes M6 and M7 as halves
-new_row [expr {$top + 2.0}]
+new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
 mos M45 pfet $fold_w $fold_l {D1 VIN D2 VIN D1} {PB PB PB PB} VIN
 mos M6A pfet $fcas_w $fcas_l {NG1 D1} {VPF} VIN
 mos M7A pfet $fcas_w $fcas_l {NG2 D2} {VPF} VIN
@@ -343,10 +350,11 @@ mos M6B pfet $fcas_w $fcas_l {D1 NG1} {VPF} VIN
 mos M20 pfet $vpf_w $vpf_l {VPF VIN} {VPF} VIN
 mos M22 pfet $vpc_w $vpc_l {VPC VIN} {VPC} VIN
 mos M25 pfet $vncs_w $vncs_l {VNC VIN} {PB} VIN
+mim CS4 $sga_side SGA VSS
 set top [channel $row_top 1]
 
 # PMOS mirror M14 and M16A-F on one diffusion, then the cascodes M15 and M17
-new_row [expr {$top + 2.0}]
+new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
 set columns {VIN VIN}
 set gates {VIN}
 foreach drain $pmir_units {
@@ -358,6 +366,7 @@ lappend gates VIN
 mos MPMIR pfet $pmir_w $pmir_l $columns $gates VIN
 mos M15 pfet $pcas_w $pcas_l [alternate PG2 P3 $pcas_nf] [lrepeat $pcas_nf VPC] VIN
 mos M17 pfet $pcas_w $pcas_l [alternate SGA NP $out_nf] [lrepeat $out_nf VPC] VIN
+mim CS5 $sga_side SGA VSS
 set top [channel $row_top 1]
 
 # sense: R3 segments in a line
@@ -387,12 +396,6 @@ foreach drain $units {
     }
 }
 set top [channel $row_top 1]
-
-# SGA load at the top, facing down into its own channel
-new_row [expr {$top + 2 * $channel_margin + $track_pitch + 1.0}]
-for {set k 1} {$k <= $sga_count} {incr k} { mim CS$k $sga_side SGA VSS down }
-set mim_top $row_top
-channel [expr {$row_base - $mim_clearance}] -1
 
 # spine: one metal3 trunk for each net that reaches two channels or leaves the cell
 set ports {VIN VSS VOFS X SGA NB PB RP}
