@@ -19,7 +19,7 @@ STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/l
 	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw
 
 .PHONY: all netlists models logic main test stress clean layout
-all: netlists models logic benches/clock_burst.spice $(CORE_SCHEMATIC)
+all: netlists models logic benches/clock_burst.spice layout
 
 netlists: $(NETLISTS)
 models: $(MODELS)

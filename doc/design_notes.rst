@@ -189,6 +189,92 @@ Power-up runs
    and share benches clock the logic for 16 cycles, through the release of EN, and then hold
    the clock low until their DC window at 36 to 40 us. A dc run takes about 55 s.
 
+Layout of the core
+------------------
+
+The shunt amplifier and the sense node are drawn as one cell, ``shunt_core``, by the Magic
+script ``layout/shunt_core.tcl``. ``make layout`` runs it in about a second and writes
+``build/layout/shunt_core.gds``, together with ``build/core/shunt_core.spice``, the cell's
+schematic as one netlist (``spice/shunt_core.spice`` with the two xschem netlists inlined)
+that LVS compares against. Every device is a cell of the kit's own generator
+(``sky130::sky130_fd_pr__*_draw``) with its own guard ring, and every size and count sits in a
+variable at the top of the script. ``doc/shunt_core_layout.png`` is drawn from the GDS by
+``tools/layout_png.py``.
+
+The devices stand in rows, from the bottom:
+
+========================  =================================================================
+Row                       Contents
+========================  =================================================================
+Cc and VPC capacitors     C1, C2 (NP), C3, C4 (NN), bottom plates on VIN, then C5 and C6
+Degeneration              R1 and R2 on their sides
+Bias legs                 M3, M21, M23, M24
+Input pair                M1 and M2 as two halves each, A B B A, in one deep n-well
+                          whose p-well is T
+NMOS mirror               M9, M11, M13 and M19A-F as two-finger units on one diffusion,
+                          M19 units at both sides of M11, M9, M13, a dummy finger at each end
+NMOS cascodes             M8, M10, M12, M18
+PMOS fold                 M4 and M5 on one diffusion (A B B A), M6 and M7 as halves
+                          (A B B A), M20, M22, M25
+PMOS mirror and cascodes  M14 amid M16A-F on one diffusion with end dummies, M15, M17
+R3                        four equal res_high_po segments in a line
+Sense mirror              MND at the centre, five MNM units on each side, a dummy at each end
+SGA load                  C7 to C11
+========================  =================================================================
+
+Each pin rises on metal3 from the top edge of its device into the channel above the row,
+where every net has one metal2 track. A net that reaches more than one channel, and every
+port, has a metal3 trunk in the spine at the left edge, and the ports (VIN, VSS, VOFS, X,
+SGA, NB, PB, RP) are labelled on those trunks in the top cell. The capacitor rows use metal4
+risers and keep their channels 1.5 um from the plates, because the kit wants 1.34 um between
+a MIM and any unrelated metal3. The cell is 47,765 um\ :sup:`2`, most of it the eleven MIM
+units. Its wiring is wide open and could be packed tighter, since nothing in the shunt loop
+depends on the area.
+
+Verification
+   ``signoff run signoff/shunt_core.toml -j 2`` finds no violation in the kit's KLayout deck
+   or in Magic's full rules, LVS matches, and the extraction feeds the core's own row. The
+   planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its plates swapped) is
+   caught by LVS, which reports a top plate on VIN. A whole run takes about 40 s, LVS and the
+   extraction 2 s each.
+
+X against VOFS (extracted)
+   The row ``core_x_error`` closes the shunt loop around the extracted core with the other
+   blocks as schematics, at 2 mA of load:
+
+   =========  ========  =========  =========
+   Corner     4 mA      12 mA      16 mA
+   =========  ========  =========  =========
+   tt         -3.04 mV  -4.49 mV   -5.20 mV
+   slow_cold  -1.29 mV  -2.95 mV   -3.69 mV
+   fast_hot   -4.92 mV  -6.08 mV   -7.00 mV
+   =========  ========  =========  =========
+
+REGULATOR_FIGURES
+
+Generator cells named alike
+   ``magic::gencell`` names a generated cell by a short hash of its parameters. M3 (W 5, two
+   fingers) and M21 (W 2.5, one finger) got the same name, so both were drawn into one cell
+   and the extraction found transistors of 3.78 um and a short from NB to VSS. The script now
+   creates one cell for each generator and parameter set under its own name and calls the
+   generator's draw procedure itself.
+
+Instance boxes after getcell
+   The box that ``select cell`` left after a placement was not always the new instance's, and
+   every row above the resistors was placed hundreds of microns too high. The generators draw
+   about the cell's origin, so the script takes each cell's half size once, when it is drawn,
+   and places instances by their centres.
+
+Ring taps of the resistors
+   Magic's bounding box of a res_high_po cell is 0.05 um larger than its GDS, so the contact
+   placed from the box missed the guard ring corner and left a sliver of local interconnect
+   (li.1). Those contacts are now placed from the resistor's width and length.
+
+MIM clearance and via pads
+   The first cut put the capacitor channels 1.2 um from the plates (capm.11 wants 1.34 um) and
+   left the metal3 pad between a metal4 riser and its track at 0.13 um\ :sup:`2` (met3.6 wants
+   0.24). The channels moved out and the pads grew to 0.6 by 0.42 um.
+
 Open
 ----
 
