@@ -32,10 +32,10 @@ set pair_w 2.0;  set pair_l 4.0          ;# M1 and M2 as two halves each, W 4 L 
 set tail_w 5.0;  set tail_l 2.0;  set tail_nf 2   ;# M3, W 10
 set fold_w 12.0; set fold_l 2.0          ;# M4 and M5 share one diffusion, A B B A, W 24 each
 set fcas_w 10.0; set fcas_l 1.0          ;# M6 and M7 as halves, A B B A, W 20 each
-set nmir_w 7.0;  set nmir_l 1.0          ;# M9, M11, M13, M19A-F, two fingers a unit
+set nmir_w 7.0;  set nmir_l 1.0;  set nmir_nf 2   ;# M9, M11, M13, M19A-F, W 14 a unit
 set ncas_w 14.0; set ncas_l 1.0          ;# M8, M10, M12 (two fingers), M18 (twelve)
 set ncas_nf 2;   set out_nf 12
-set pmir_w 14.0; set pmir_l 1.0          ;# M14 and M16A-F, two fingers a unit
+set pmir_w 14.0; set pmir_l 1.0;  set pmir_nf 2   ;# M14 and M16A-F, W 28 a unit
 set pcas_w 28.0; set pcas_l 1.0          ;# M15 (two fingers), M17 (twelve)
 set pcas_nf 2
 set vpf_w 2.5;   set vpf_l 4.0           ;# M20
@@ -307,20 +307,23 @@ pin VIN [expr {$well_tx - 0.6}] $well_ty
 set row_top [expr {$well_ty + 1.2}]
 set top [channel $row_top 1]
 
-# NMOS mirror: M9, M11, M13 and M19A-F as two-finger units on one diffusion, dummies at both ends
-proc unit_gate {drain} {
-    return [dict get {S1 NG1 S2 NG2 S3 NG2 NN NG1} $drain]
+# NMOS mirror: M9, M11, M13 and M19A-F as units on one diffusion, a dummy finger at each end.
+# A unit of an even number of fingers keeps its drains between its own gates.
+proc mirror_row {inst type w l units fingers gate_of rail} {
+    set columns [list $rail $rail]
+    set gates [list $rail]
+    foreach drain $units {
+        for {set k 0} {$k < $fingers} {incr k 2} {
+            lappend columns $drain $rail
+            lappend gates [dict get $gate_of $drain] [dict get $gate_of $drain]
+        }
+    }
+    lappend columns $rail
+    lappend gates $rail
+    return [mos $inst $type $w $l $columns $gates $rail]
 }
 new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
-set columns {VSS VSS}
-set gates {VSS}
-foreach drain $nmir_units {
-    lappend columns $drain VSS
-    lappend gates [unit_gate $drain] [unit_gate $drain]
-}
-lappend columns VSS
-lappend gates VSS
-mos MNMIR nfet $nmir_w $nmir_l $columns $gates VSS
+mirror_row MNMIR nfet $nmir_w $nmir_l $nmir_units $nmir_nf {S1 NG1 S2 NG2 S3 NG2 NN NG1} VSS
 mim C6 $vpc_side VPC VSS
 mim CS1 $sga_side SGA VSS
 set top [channel $row_top 1]
@@ -355,15 +358,7 @@ set top [channel $row_top 1]
 
 # PMOS mirror M14 and M16A-F on one diffusion, then the cascodes M15 and M17
 new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
-set columns {VIN VIN}
-set gates {VIN}
-foreach drain $pmir_units {
-    lappend columns $drain VIN
-    lappend gates PG2 PG2
-}
-lappend columns VIN
-lappend gates VIN
-mos MPMIR pfet $pmir_w $pmir_l $columns $gates VIN
+mirror_row MPMIR pfet $pmir_w $pmir_l $pmir_units $pmir_nf {P3 PG2 NP PG2} VIN
 mos M15 pfet $pcas_w $pcas_l [alternate PG2 P3 $pcas_nf] [lrepeat $pcas_nf VPC] VIN
 mos M17 pfet $pcas_w $pcas_l [alternate SGA NP $out_nf] [lrepeat $out_nf VPC] VIN
 mim CS5 $sga_side SGA VSS
