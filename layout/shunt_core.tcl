@@ -1,10 +1,4 @@
-# shunt_core: shunt amplifier with its compensation and the sense node, drawn with the kit's generators
-#
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/shunt_core.tcl
-# Every device is a sky130:: generator cell. Each row of devices brings its pins straight up on
-# metal3 into the channel above it, each net of a channel has one metal2 track there, and nets that
-# reach more than one channel meet on a metal3 trunk in the spine at the left edge.
+# shunt_core: shunt amplifier and sense node, drawn with the kit's generators (run by make layout)
 
 # kit and generators
 if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/sky130A/libs.tech/magic]} {
@@ -25,33 +19,33 @@ foreach name {mvdeep_nwell_draw} {
         exit 1
     }
 }
-set outdir [expr {[info exists ::env(LAYOUT_DIR)] ? $::env(LAYOUT_DIR) : "build/layout"}]
+set outdir build/layout
 
-# sizes of shunt_amp, per finger (the schematic gives totals)
-set pair_w 2.0;  set pair_l 4.0          ;# M1 and M2 as two halves each, W 4 L 4, A B B A
-set tail_w 5.0;  set tail_l 2.0;  set tail_nf 2   ;# M3, W 10
-set fold_w 12.0; set fold_l 2.0          ;# M4 and M5 share one diffusion, A B B A, W 24 each
-set fcas_w 10.0; set fcas_l 1.0          ;# M6 and M7 as halves, A B B A, W 20 each
-set nmir_w 7.0;  set nmir_l 1.0;  set nmir_nf 2   ;# M9, M11, M13, M19A-F, W 14 a unit
-set ncas_w 14.0; set ncas_l 1.0          ;# M8, M10, M12 (two fingers), M18 (twelve)
-set ncas_nf 2;   set out_nf 12
-set pmir_w 14.0; set pmir_l 1.0;  set pmir_nf 2   ;# M14 and M16A-F, W 28 a unit
-set pcas_w 28.0; set pcas_l 1.0          ;# M15 (two fingers), M17 (twelve)
+# sizes of shunt_amp, per finger (the schematic gives totals and the reasons)
+set pair_w 2.0;  set pair_l 4.0          ;# M1, M2: W 4 L 4 each as two halves, degenerated pair
+set tail_w 5.0;  set tail_l 2.0;  set tail_nf 2   ;# M3: tail, two units, 20 uA
+set fold_w 12.0; set fold_l 2.0          ;# M4, M5: fold sources, W 24 each, 24 uA
+set fcas_w 10.0; set fcas_l 1.0          ;# M6, M7: fold cascodes, W 20 each as two halves
+set nmir_w 7.0;  set nmir_l 1.0;  set nmir_nf 2   ;# M9, M11, M13, M19A-F: mirror units of W 14
+set ncas_w 14.0; set ncas_l 1.0          ;# M8, M10, M12: low-voltage cascodes, W 28
+set ncas_nf 2;   set out_nf 12           ;# M18 and M17: output cascodes, twelve fingers for gm
+set pmir_w 14.0; set pmir_l 1.0;  set pmir_nf 2   ;# M14, M16A-F: mirror units of W 28
+set pcas_w 28.0; set pcas_l 1.0          ;# M15 (W 56, as dense as M17) and M17 (W 336)
 set pcas_nf 2
-set vpf_w 2.5;   set vpf_l 4.0           ;# M20
-set vpfs_w 2.5;  set vpfs_l 2.0          ;# M21
-set vpc_w 1.6;   set vpc_l 2.0           ;# M22
-set vpcs_w 1.0;  set vpcs_l 2.0          ;# M23
-set vnc_w 1.7;   set vnc_l 2.0           ;# M24
-set vncs_w 5.0;  set vncs_l 2.0          ;# M25
-set cc_side 23.0                         ;# C1 to C4, Cc/2 = 2.1 pF as two units
-set sga_side 30.0                        ;# C7 to C11, one unit each
-set vpc_side 27.0                        ;# C5 and C6
-set rdeg_w 0.35; set rdeg_l 26.0         ;# R1 and R2
+set vpf_w 2.5;   set vpf_l 4.0           ;# M20: VPF about VIN - 1.7 V
+set vpfs_w 2.5;  set vpfs_l 2.0          ;# M21: half unit, 5 uA
+set vpc_w 1.6;   set vpc_l 2.0           ;# M22: VPC about VIN - 1.35 V
+set vpcs_w 1.0;  set vpcs_l 2.0          ;# M23: 2 uA, VPC pole near 0.5 MHz
+set vnc_w 1.7;   set vnc_l 2.0           ;# M24: VNC about 1.15 V
+set vncs_w 5.0;  set vncs_l 2.0          ;# M25: half unit, 5 uA
+set cc_side 23.0                         ;# C1 to C4: Cc/2 = 2.1 pF as two units each
+set sga_side 30.0                        ;# C7 to C11: about 9 pF on SGA
+set vpc_side 27.0                        ;# C5, C6: VPC filter
+set rdeg_w 0.35; set rdeg_l 26.0         ;# R1, R2: 25 kohm degeneration
 
 # sizes of sense
-set r3_w 1.41;   set r3_l 9.65;  set r3_count 4    ;# R3 in equal segments
-set sense_w 5.0; set sense_l 2.0
+set r3_w 1.41;   set r3_l 9.65;  set r3_count 4    ;# R3: 4 x 2.5 kohm, wide for matching
+set sense_w 5.0; set sense_l 2.0         ;# MND and MNM1-10: pass replica mirror, 1:10
 set sense_left  {X X X X X}              ;# mirror units left of the diode
 set sense_right {X X X X X}
 set sense_dummies 1                      ;# on each end
@@ -193,7 +187,7 @@ proc resistor {inst gen w l ends} {
     lassign $bbox x1 y1 x2 y2
     set cx [expr {($x1 + $x2) / 2.0}]
     set cy [expr {($y1 + $y2) / 2.0}]
-    set head [expr {$l / 2.0 + 0.9}]
+    set head [expr {$l / 2.0 + 1.0}]
     foreach sign {-1 1} net $ends {
         set x [expr {$cx + $sign * $head}]
         stack13 $x $cy
@@ -223,10 +217,12 @@ proc mim {inst side top bottom} {
     return $bbox
 }
 
-# channel: one metal2 track for each net, risers from the pins end on their track
+# Each row brings its pins straight up on metal3 into the channel above it, where every net of
+# the row has one metal2 track. Nets that reach more than one channel meet on a metal3 trunk in
+# the spine at the left edge.
 set tracks {}
-proc channel {base dir} {
-    if {$::row_has_mim} { set base [expr {$base + $dir * $::mim_clearance}] }
+proc channel {base} {
+    if {$::row_has_mim} { set base [expr {$base + $::mim_clearance}] }
     set nets {}
     foreach p $::pins {
         set net [lindex $p 0]
@@ -234,7 +230,7 @@ proc channel {base dir} {
     }
     set k 0
     foreach net $nets {
-        set y($net) [grid [expr {$base + $dir * ($::channel_margin + $k * $::track_pitch)}]]
+        set y($net) [grid [expr {$base + $::channel_margin + $k * $::track_pitch}]]
         set xmin($net) 1e9
         set xmax($net) -1e9
         incr k
@@ -256,7 +252,7 @@ proc channel {base dir} {
         lappend ::tracks [list $net $y($net) $xmin($net) $xmax($net)]
     }
     set ::pins {}
-    return [expr {$base + $dir * (2 * $::channel_margin + ($k - 1) * $::track_pitch)}]
+    return [expr {$base + 2 * $::channel_margin + ($k - 1) * $::track_pitch}]
 }
 
 # a row of the given height aligns its devices to its top, next to the channel
@@ -270,13 +266,13 @@ proc new_row {base {height 0.0}} {
 
 load shunt_core -silent
 snap internal
-tech unlock *
+
 # degeneration, with the upper Cc/2 pair (bottom plates on VIN) at the end of the row
 new_row 0.0 [expr {$cc_side + 0.5}]
 resistor R1 res_high_po_0p35 $rdeg_w $rdeg_l {T T1}
 resistor R2 res_high_po_0p35 $rdeg_w $rdeg_l {T T2}
 foreach inst {C1 C2} { mim $inst $cc_side NP VIN }
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # bias legs, the lower Cc/2 pair and one VPC capacitor
 new_row [expr {$top + 1.0}] [expr {$vpc_side + 0.5}]
@@ -286,7 +282,7 @@ mos M23 nfet $vpcs_w $vpcs_l {VPC VSS} {NB} VSS
 mos M24 nfet $vnc_w $vnc_l {VNC VSS} {VNC} VSS
 foreach inst {C3 C4} { mim $inst $cc_side NN VIN }
 mim C5 $vpc_side VPC VSS
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # input pair in its own p-well at T, A B B A
 set dnwell_margin 3.2
@@ -305,7 +301,7 @@ set well_ty [expr {[magic::i2u [lindex $well 3]] + 0.03}]
 ring_tap [expr {$well_tx - 0.6}] $well_ty
 pin VIN [expr {$well_tx - 0.6}] $well_ty
 set row_top [expr {$well_ty + 1.2}]
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # NMOS mirror: M9, M11, M13 and M19A-F as units on one diffusion, a dummy finger at each end.
 # A unit of an even number of fingers keeps its drains between its own gates.
@@ -326,7 +322,7 @@ new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
 mirror_row MNMIR nfet $nmir_w $nmir_l $nmir_units $nmir_nf {S1 NG1 S2 NG2 S3 NG2 NN NG1} VSS
 mim C6 $vpc_side VPC VSS
 mim CS1 $sga_side SGA VSS
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # NMOS cascodes
 proc alternate {a b count} {
@@ -341,7 +337,7 @@ mos M12 nfet $ncas_w $ncas_l [alternate PG2 S3 $ncas_nf] [lrepeat $ncas_nf VNC] 
 mos M18 nfet $ncas_w $ncas_l [alternate SGA NN $out_nf] [lrepeat $out_nf VNC] VSS
 mim CS2 $sga_side SGA VSS
 mim CS3 $sga_side SGA VSS
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # fold sources M4 and M5 on one diffusion, A B B A, then the fold cascodes M6 and M7 as halves
 new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
@@ -354,7 +350,7 @@ mos M20 pfet $vpf_w $vpf_l {VPF VIN} {VPF} VIN
 mos M22 pfet $vpc_w $vpc_l {VPC VIN} {VPC} VIN
 mos M25 pfet $vncs_w $vncs_l {VNC VIN} {PB} VIN
 mim CS4 $sga_side SGA VSS
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # PMOS mirror M14 and M16A-F on one diffusion, then the cascodes M15 and M17
 new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
@@ -362,7 +358,7 @@ mirror_row MPMIR pfet $pmir_w $pmir_l $pmir_units $pmir_nf {P3 PG2 NP PG2} VIN
 mos M15 pfet $pcas_w $pcas_l [alternate PG2 P3 $pcas_nf] [lrepeat $pcas_nf VPC] VIN
 mos M17 pfet $pcas_w $pcas_l [alternate SGA NP $out_nf] [lrepeat $out_nf VPC] VIN
 mim CS5 $sga_side SGA VSS
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # sense: R3 segments in a line
 new_row [expr {$top + 2.0}]
@@ -372,7 +368,7 @@ for {set k 1} {$k <= $r3_count} {incr k} {
     resistor R3S$k res_high_po_1p41 $r3_w $r3_l [list $previous $next]
     set previous $next
 }
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # sense mirror, the diode at the centre and one dummy at each end
 new_row [expr {$top + 1.0}]
@@ -390,7 +386,7 @@ foreach drain $units {
         default { mos MS$k nfet $sense_w $sense_l [list $drain VSS] {RP} VSS }
     }
 }
-set top [channel $row_top 1]
+set top [channel $row_top]
 
 # spine: one metal3 trunk for each net that reaches two channels or leaves the cell
 set ports {VIN VSS VOFS X SGA NB PB RP}
