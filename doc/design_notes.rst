@@ -201,42 +201,45 @@ that LVS compares against. Every device is a cell of the kit's own generator
 variable at the top of the script. ``doc/shunt_core_layout.png`` is drawn from the GDS by
 ``tools/layout_png.py``.
 
-The devices stand in rows, from the bottom:
+The devices stand in rows, from the bottom, and the MIM units close the rows on the right:
 
-========================  =================================================================
+========================  ==============================================================
 Row                       Contents
-========================  =================================================================
-Cc and VPC capacitors     C1, C2 (NP), C3, C4 (NN), bottom plates on VIN, then C5 and C6
-Degeneration              R1 and R2 on their sides
-Bias legs                 M3, M21, M23, M24
+========================  ==============================================================
+Degeneration              R1 and R2 on their sides, then C1 and C2 (Cc/2 into NP)
+Bias legs                 M3, M21, M23, M24, then C3 and C4 (Cc/2 into NN) and C5
 Input pair                M1 and M2 as two halves each, A B B A, in one deep n-well
                           whose p-well is T
-NMOS mirror               M9, M11, M13 and M19A-F as two-finger units on one diffusion,
-                          M19 units at both sides of M11, M9, M13, a dummy finger at each end
-NMOS cascodes             M8, M10, M12, M18
+NMOS mirror               M9, M11, M13 and M19A-F as two-finger units on one diffusion
+                          (three M19 units on each side of M11, M9, M13), a dummy finger
+                          at each end, then C6 and C7
+NMOS cascodes             M8, M10, M12, M18, then C8 and C9
 PMOS fold                 M4 and M5 on one diffusion (A B B A), M6 and M7 as halves
-                          (A B B A), M20, M22, M25
-PMOS mirror and cascodes  M14 amid M16A-F on one diffusion with end dummies, M15, M17
+                          (A B B A), M20, M22, M25, then C10
+PMOS mirror and cascodes  M14 amid M16A-F on one diffusion with end dummies, M15, M17,
+                          then C11
 R3                        four equal res_high_po segments in a line
-Sense mirror              MND at the centre, five MNM units on each side, a dummy at each end
-SGA load                  C7 to C11
-========================  =================================================================
+Sense mirror              MND at the centre, five MNM units on each side, a dummy at each
+                          end
+========================  ==============================================================
 
 Each pin rises on metal3 from the top edge of its device into the channel above the row,
-where every net has one metal2 track. A net that reaches more than one channel, and every
-port, has a metal3 trunk in the spine at the left edge, and the ports (VIN, VSS, VOFS, X,
-SGA, NB, PB, RP) are labelled on those trunks in the top cell. The capacitor rows use metal4
-risers and keep their channels 1.5 um from the plates, because the kit wants 1.34 um between
-a MIM and any unrelated metal3. The cell is 47,765 um\ :sup:`2`, most of it the eleven MIM
-units. Its wiring is wide open and could be packed tighter, since nothing in the shunt loop
-depends on the area.
+where every net of the row has one metal2 track. A net that reaches more than one channel,
+and every port, has a metal3 trunk in the spine at the left edge. The ports (VIN, VSS, VOFS,
+X, SGA, NB, PB, RP) are labelled on those trunks in the top cell. The MIM units rise on
+metal4, and a channel above a row with MIM units keeps 1.5 um from the row, because the kit
+wants 1.34 um between a MIM and any unrelated metal3. Both plates of every Cc/2 unit are
+wired as the schematic has them: the top plate (the first terminal) on NP or NN and the
+bottom plate on VIN. The cell is 41,316 um\ :sup:`2`, about a fifth of it the eleven MIM
+units. The channels are generous and could be packed tighter, since nothing in the shunt
+loop depends on the area.
 
 Verification
    ``signoff run signoff/shunt_core.toml -j 2`` finds no violation in the kit's KLayout deck
    or in Magic's full rules, LVS matches, and the extraction feeds the core's own row. The
    planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its plates swapped) is
-   caught by LVS, which reports a top plate on VIN. A whole run takes about 40 s, LVS and the
-   extraction 2 s each.
+   caught by LVS, which reports a top plate on VIN. A whole run takes about 15 s on two
+   cores, LVS and the extraction 2 s each.
 
 X against VOFS (extracted)
    The row ``core_x_error`` closes the shunt loop around the extracted core with the other
@@ -250,7 +253,27 @@ X against VOFS (extracted)
    fast_hot   -4.92 mV  -6.08 mV   -7.00 mV
    =========  ========  =========  =========
 
-REGULATOR_FIGURES
+Regulator on the extracted core
+   With ``shunt_core`` in the regulator's configuration, its benches simulate the extracted
+   core and the other blocks as schematics. At tt:
+
+   =======================================================  =========  =========
+   Figure (``signoff sim``, tt)                             Extracted  Schematic
+   =======================================================  =========  =========
+   ``stab_shunt``, least margin, 100 pF to 4.7 nF in        52.0 deg   51.1 deg
+   ``stab_shunt``, least margin, 10 mA load                 52.2 deg   52.5 deg
+   ``dc`` at 12 mA in and 5 mA load, VOUT                   1.8064 V   1.8064 V
+   ``dc``, VIN against 2.2 V + 100 ohm x Iin                -1.44 %    -1.44 %
+   ``dc``, current besides load and shunt                   466.4 uA   466.1 uA
+   ``dc``, X against VOFS                                   -4.74 mV   -4.68 mV
+   ``dc``, X against VOFS, sigma of 8 mismatch samples      49.9 mV    51.9 mV
+   =======================================================  =========  =========
+
+   At slow_cold the least shunt-loop margin is 48.9 deg extracted and 47.5 deg on the
+   schematic. The wiring adds 2.07 pF to the core (the extraction's ``wiring_fF``) and moves no
+   margin by more than 1.4 deg. Note that the schematic no longer holds the wire-load estimates,
+   since a drawn cell takes its wiring from the extraction. The mismatch spread of X is about
+   twice the amplifier's share of the budget (22 mV) on the schematic and extracted alike.
 
 Generator cells named alike
    ``magic::gencell`` names a generated cell by a short hash of its parameters. M3 (W 5, two

@@ -321,7 +321,7 @@ proc mirror_row {inst type w l units fingers gate_of rail} {
 new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
 mirror_row MNMIR nfet $nmir_w $nmir_l $nmir_units $nmir_nf {S1 NG1 S2 NG2 S3 NG2 NN NG1} VSS
 mim C6 $vpc_side VPC VSS
-mim CS1 $sga_side SGA VSS
+mim C7 $sga_side SGA VSS
 set top [channel $row_top]
 
 # NMOS cascodes
@@ -335,8 +335,8 @@ mos M8 nfet $ncas_w $ncas_l [alternate NG1 S1 $ncas_nf] [lrepeat $ncas_nf VNC] V
 mos M10 nfet $ncas_w $ncas_l [alternate NG2 S2 $ncas_nf] [lrepeat $ncas_nf VNC] VSS
 mos M12 nfet $ncas_w $ncas_l [alternate PG2 S3 $ncas_nf] [lrepeat $ncas_nf VNC] VSS
 mos M18 nfet $ncas_w $ncas_l [alternate SGA NN $out_nf] [lrepeat $out_nf VNC] VSS
-mim CS2 $sga_side SGA VSS
-mim CS3 $sga_side SGA VSS
+mim C8 $sga_side SGA VSS
+mim C9 $sga_side SGA VSS
 set top [channel $row_top]
 
 # fold sources M4 and M5 on one diffusion, A B B A, then the fold cascodes M6 and M7 as halves
@@ -349,7 +349,7 @@ mos M6B pfet $fcas_w $fcas_l {D1 NG1} {VPF} VIN
 mos M20 pfet $vpf_w $vpf_l {VPF VIN} {VPF} VIN
 mos M22 pfet $vpc_w $vpc_l {VPC VIN} {VPC} VIN
 mos M25 pfet $vncs_w $vncs_l {VNC VIN} {PB} VIN
-mim CS4 $sga_side SGA VSS
+mim C10 $sga_side SGA VSS
 set top [channel $row_top]
 
 # PMOS mirror M14 and M16A-F on one diffusion, then the cascodes M15 and M17
@@ -357,7 +357,7 @@ new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
 mirror_row MPMIR pfet $pmir_w $pmir_l $pmir_units $pmir_nf {P3 PG2 NP PG2} VIN
 mos M15 pfet $pcas_w $pcas_l [alternate PG2 P3 $pcas_nf] [lrepeat $pcas_nf VPC] VIN
 mos M17 pfet $pcas_w $pcas_l [alternate SGA NP $out_nf] [lrepeat $out_nf VPC] VIN
-mim CS5 $sga_side SGA VSS
+mim C11 $sga_side SGA VSS
 set top [channel $row_top]
 
 # sense: R3 segments in a line
