@@ -24,19 +24,19 @@ set outdir build/layout
 # sizes of shunt_amp, per finger (the schematic gives totals and the reasons)
 set pair_w 2.0;  set pair_l 4.0          ;# M1, M2: W 4 L 4 each as two halves, degenerated pair
 set tail_w 5.0;  set tail_l 2.0;  set tail_nf 2   ;# M3: tail, two units, 20 uA
-set fold_w 12.0; set fold_l 2.0          ;# M4, M5: fold sources, W 24 each, 24 uA
+set fold_w 21.0; set fold_l 7.0          ;# M4, M5: fold sources, W 84 L 7 each in four fingers (LU.3)
 set fcas_w 10.0; set fcas_l 1.0          ;# M6, M7: fold cascodes, W 20 each as two halves
-set nmir_w 7.0;  set nmir_l 1.0;  set nmir_nf 2   ;# M9, M11, M13, M19A-F: mirror units of W 14
+set nmir_w 4.0;  set nmir_l 3.0          ;# M9, M11, M13, M19A-F: one-finger units, low gm/I
 set ncas_w 14.0; set ncas_l 1.0          ;# M8, M10, M12: low-voltage cascodes, W 28
 set ncas_nf 2;   set out_nf 12           ;# M18 and M17: output cascodes, twelve fingers for gm
-set pmir_w 14.0; set pmir_l 1.0;  set pmir_nf 2   ;# M14, M16A-F: mirror units of W 28
+set pmir_w 8.0;  set pmir_l 3.0          ;# M14, M16A-F: one-finger units, low gm/I
 set pcas_w 28.0; set pcas_l 1.0          ;# M15 (W 56, as dense as M17) and M17 (W 336)
 set pcas_nf 2
 set vpf_w 2.5;   set vpf_l 4.0           ;# M20: VPF about VIN - 1.7 V
 set vpfs_w 2.5;  set vpfs_l 2.0          ;# M21: half unit, 5 uA
-set vpc_w 1.6;   set vpc_l 2.0           ;# M22: VPC about VIN - 1.35 V
+set vpc_w 1.0;   set vpc_l 6.0           ;# M22: VPC about VIN - 1.35 V
 set vpcs_w 1.0;  set vpcs_l 2.0          ;# M23: 2 uA, VPC pole near 0.5 MHz
-set vnc_w 1.7;   set vnc_l 2.0           ;# M24: VNC about 1.15 V
+set vnc_w 1.0;   set vnc_l 4.0           ;# M24: VNC about 1.15 V
 set vncs_w 5.0;  set vncs_l 2.0          ;# M25: half unit, 5 uA
 set cc_side 23.0                         ;# C1 to C4: Cc/2 = 2.1 pF as two units each
 set sga_side 30.0                        ;# C7 to C11: about 9 pF on SGA
@@ -45,14 +45,15 @@ set rdeg_w 0.35; set rdeg_l 26.0         ;# R1, R2: 25 kohm degeneration
 
 # sizes of sense
 set r3_w 1.41;   set r3_l 9.65;  set r3_count 4    ;# R3: 4 x 2.5 kohm, wide for matching
-set sense_w 5.0; set sense_l 2.0         ;# MND and MNM1-10: pass replica mirror, 1:10
-set sense_left  {X X X X X}              ;# mirror units left of the diode
-set sense_right {X X X X X}
-set sense_dummies 1                      ;# on each end
+set rb_w 1.41;   set rb_l 4.5            ;# RB: 1.5 kohm, lifts the cascode gates by Vdsat
+set scas_w 10.0; set scas_l 1.0          ;# MCI1-2, MCO1-2: fold cascodes, wide for a low gate
+set sunit_w 8.0; set sunit_l 4.0         ;# MDI1-4, MDO1-4: fold units, L 4 for 0.7% at 40 uA
 
-# mirror orders, one drain net a unit
+# unit orders, one drain net a unit, and diffusion columns by hand (A B B A A B B A)
 set nmir_units {NN NN NN S2 S1 S3 NN NN NN}
 set pmir_units {NP NP NP P3 NP NP NP}
+set fold_columns {D1 VIN D2 VIN D1 VIN D2 VIN D1}
+set sense_columns {SI VSS SO VSS SI VSS SO VSS SI}
 
 # pitch of the wiring
 set track_pitch 0.7
@@ -284,16 +285,16 @@ foreach inst {C3 C4} { mim $inst $cc_side NN VIN }
 mim C5 $vpc_side VPC VSS
 set top [channel $row_top]
 
-# input pair in its own p-well at T, A B B A
+# input pair in its own p-well at T, A B B A, then one SGA capacitor
 set dnwell_margin 3.2
-new_row [expr {$top + 1.5 + $dnwell_margin}]
+new_row [expr {$top + 1.5 + $dnwell_margin}] [expr {$sga_side + 0.5 - $dnwell_margin}]
 set cursor $dnwell_margin
-mos M1A nfet $pair_w $pair_l {D1 T1} {X} T
+set first [mos M1A nfet $pair_w $pair_l {D1 T1} {X} T]
 mos M2A nfet $pair_w $pair_l {D2 T2} {VOFS} T
 mos M2B nfet $pair_w $pair_l {T2 D2} {VOFS} T
 set last [mos M1B nfet $pair_w $pair_l {T1 D1} {X} T]
-box [grid [expr {$dnwell_margin - 3.0 + 0.2}]]um [grid [expr {$row_base - $dnwell_margin + 0.2}]]um \
-    [grid [expr {[lindex $last 2] + 2.8}]]um [grid [expr {$row_top + 2.8}]]um
+box [grid [expr {[lindex $first 0] - 2.8}]]um [grid [expr {[lindex $first 1] - 2.8}]]um \
+    [grid [expr {[lindex $last 2] + 2.8}]]um [grid [expr {[lindex $last 3] + 2.8}]]um
 set well [box values]
 sky130::mvdeep_nwell_draw
 set well_tx [expr {[magic::i2u [lindex $well 2]] + 0.03}]
@@ -301,27 +302,25 @@ set well_ty [expr {[magic::i2u [lindex $well 3]] + 0.03}]
 ring_tap [expr {$well_tx - 0.6}] $well_ty
 pin VIN [expr {$well_tx - 0.6}] $well_ty
 set row_top [expr {$well_ty + 1.2}]
+set cursor [expr {$well_tx + 3.0}]
+mim C7 $sga_side SGA VSS
 set top [channel $row_top]
 
-# NMOS mirror: M9, M11, M13 and M19A-F as units on one diffusion, a dummy finger at each end.
-# A unit of an even number of fingers keeps its drains between its own gates.
-proc mirror_row {inst type w l units fingers gate_of rail} {
-    set columns [list $rail $rail]
-    set gates [list $rail]
+# one-finger mirror units side by side, a dummy at each end
+proc unit_row {prefix type w l units gate_of rail} {
+    mos ${prefix}D0 $type $w $l [list $rail $rail] [list $rail] $rail
+    set k 0
     foreach drain $units {
-        for {set k 0} {$k < $fingers} {incr k 2} {
-            lappend columns $drain $rail
-            lappend gates [dict get $gate_of $drain] [dict get $gate_of $drain]
-        }
+        incr k
+        mos $prefix$k $type $w $l [list $drain $rail] [list [dict get $gate_of $drain]] $rail
     }
-    lappend columns $rail
-    lappend gates $rail
-    return [mos $inst $type $w $l $columns $gates $rail]
+    mos ${prefix}D[incr k] $type $w $l [list $rail $rail] [list $rail] $rail
 }
+
+# NMOS mirror: M19 units on both sides of M11, M9 and M13
 new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
-mirror_row MNMIR nfet $nmir_w $nmir_l $nmir_units $nmir_nf {S1 NG1 S2 NG2 S3 NG2 NN NG1} VSS
+unit_row MN nfet $nmir_w $nmir_l $nmir_units {S1 NG1 S2 NG2 S3 NG2 NN NG1} VSS
 mim C6 $vpc_side VPC VSS
-mim C7 $sga_side SGA VSS
 set top [channel $row_top]
 
 # NMOS cascodes
@@ -341,7 +340,7 @@ set top [channel $row_top]
 
 # fold sources M4 and M5 on one diffusion, A B B A, then the fold cascodes M6 and M7 as halves
 new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
-mos M45 pfet $fold_w $fold_l {D1 VIN D2 VIN D1} {PB PB PB PB} VIN
+mos M45 pfet $fold_w $fold_l $fold_columns [lrepeat [expr {[llength $fold_columns] - 1}] PB] VIN
 mos M6A pfet $fcas_w $fcas_l {NG1 D1} {VPF} VIN
 mos M7A pfet $fcas_w $fcas_l {NG2 D2} {VPF} VIN
 mos M7B pfet $fcas_w $fcas_l {D2 NG2} {VPF} VIN
@@ -349,43 +348,37 @@ mos M6B pfet $fcas_w $fcas_l {D1 NG1} {VPF} VIN
 mos M20 pfet $vpf_w $vpf_l {VPF VIN} {VPF} VIN
 mos M22 pfet $vpc_w $vpc_l {VPC VIN} {VPC} VIN
 mos M25 pfet $vncs_w $vncs_l {VNC VIN} {PB} VIN
-mim C10 $sga_side SGA VSS
 set top [channel $row_top]
 
-# PMOS mirror M14 and M16A-F on one diffusion, then the cascodes M15 and M17
+# PMOS mirror M14 amid M16A-F, then the cascodes M15 and M17
 new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
-mirror_row MPMIR pfet $pmir_w $pmir_l $pmir_units $pmir_nf {P3 PG2 NP PG2} VIN
+unit_row MP pfet $pmir_w $pmir_l $pmir_units {P3 PG2 NP PG2} VIN
 mos M15 pfet $pcas_w $pcas_l [alternate PG2 P3 $pcas_nf] [lrepeat $pcas_nf VPC] VIN
 mos M17 pfet $pcas_w $pcas_l [alternate SGA NP $out_nf] [lrepeat $out_nf VPC] VIN
-mim C11 $sga_side SGA VSS
 set top [channel $row_top]
 
-# sense: R3 segments in a line
-new_row [expr {$top + 2.0}]
+# sense: R3 segments in a line, RB and one SGA capacitor
+new_row [expr {$top + 2.0}] [expr {$sga_side + 0.5}]
 set previous VIN
 for {set k 1} {$k <= $r3_count} {incr k} {
     set next [expr {$k == $r3_count ? "X" : "R3$k"}]
     resistor R3S$k res_high_po_1p41 $r3_w $r3_l [list $previous $next]
     set previous $next
 }
+resistor RB res_high_po_1p41 $rb_w $rb_l {RG RP}
+mim C10 $sga_side SGA VSS
 set top [channel $row_top]
 
-# sense mirror, the diode at the centre and one dummy at each end
-new_row [expr {$top + 1.0}]
-set units {}
-for {set k 0} {$k < $sense_dummies} {incr k} { lappend units DUMMY }
-foreach net $sense_left { lappend units $net }
-lappend units RP
-foreach net $sense_right { lappend units $net }
-for {set k 0} {$k < $sense_dummies} {incr k} { lappend units DUMMY }
-set k 0
-foreach drain $units {
-    incr k
-    switch $drain {
-        DUMMY   { mos MSD$k nfet $sense_w $sense_l {VSS VSS} {VSS} VSS }
-        default { mos MS$k nfet $sense_w $sense_l [list $drain VSS] {RP} VSS }
-    }
-}
+# sense fold: units on one diffusion with a dummy at each end, cascodes A B B A, one SGA capacitor
+new_row [expr {$top + 1.0}] [expr {$sga_side + 0.5}]
+mos MDD1 nfet $sunit_w $sunit_l {VSS VSS} {VSS} VSS
+mos MD nfet $sunit_w $sunit_l $sense_columns [lrepeat [expr {[llength $sense_columns] - 1}] RG] VSS
+mos MDD2 nfet $sunit_w $sunit_l {VSS VSS} {VSS} VSS
+mos MCI1 nfet $scas_w $scas_l {RG SI} {RP} VSS
+mos MCO1 nfet $scas_w $scas_l {X SO} {RP} VSS
+mos MCO2 nfet $scas_w $scas_l {SO X} {RP} VSS
+mos MCI2 nfet $scas_w $scas_l {SI RG} {RP} VSS
+mim C11 $sga_side SGA VSS
 set top [channel $row_top]
 
 # spine: one metal3 trunk for each net that reaches two channels or leaves the cell
