@@ -197,9 +197,9 @@ script ``layout/shunt_core.tcl``. ``make layout`` runs it in about a second and 
 ``build/layout/shunt_core.gds``, together with ``build/core/shunt_core.spice``, the cell's
 schematic as one netlist (``spice/shunt_core.spice`` with the two xschem netlists inlined)
 that LVS compares against. Every device is a cell of the kit's own generator
-(``sky130::sky130_fd_pr__*_draw``) with its own guard ring, and every size and count sits in a
-variable at the top of the script. ``doc/shunt_core_layout.png`` is drawn from the GDS by
-``tools/layout_png.py``.
+(``sky130::sky130_fd_pr__*_draw``) with its own guard ring, and every size, count and unit
+order sits in a variable at the top of the script. ``doc/shunt_core_layout.png`` is drawn
+from the GDS by ``tools/layout_png.py``.
 
 The devices stand in rows, from the bottom, and the MIM units close the rows on the right:
 
@@ -209,18 +209,16 @@ Row                       Contents
 Degeneration              R1 and R2 on their sides, then C1 and C2 (Cc/2 into NP)
 Bias legs                 M3, M21, M23, M24, then C3 and C4 (Cc/2 into NN) and C5
 Input pair                M1 and M2 as two halves each, A B B A, in one deep n-well
-                          whose p-well is T
-NMOS mirror               M9, M11, M13 and M19A-F as two-finger units on one diffusion
-                          (three M19 units on each side of M11, M9, M13), a dummy finger
-                          at each end, then C6 and C7
+                          whose p-well is T, then C7
+NMOS mirror               M9, M11, M13 and M19A-F as one-finger units, three M19 units on
+                          each side of M11, M9, M13, a dummy at each end, then C6
 NMOS cascodes             M8, M10, M12, M18, then C8 and C9
-PMOS fold                 M4 and M5 on one diffusion (A B B A), M6 and M7 as halves
-                          (A B B A), M20, M22, M25, then C10
-PMOS mirror and cascodes  M14 amid M16A-F on one diffusion with end dummies, M15, M17,
-                          then C11
-R3                        four equal res_high_po segments in a line
-Sense mirror              MND at the centre, five MNM units on each side, a dummy at each
-                          end
+PMOS fold                 M4 and M5 in eight fingers on one diffusion (A B B A A B B A),
+                          M6 and M7 as halves (A B B A), M20, M22, M25
+PMOS mirror and cascodes  M14 amid M16A-F with a dummy at each end, M15, M17
+R3 and RB                 four equal res_high_po segments of R3 in a line, RB, then C10
+Sense fold                MDI1-4 and MDO1-4 on one diffusion (A B B A A B B A) with a
+                          dummy at each end, the cascodes MCI and MCO as A B B A, then C11
 ========================  ==============================================================
 
 Each pin rises on metal3 from the top edge of its device into the channel above the row,
@@ -230,16 +228,16 @@ X, SGA, NB, PB, RP) are labelled on those trunks in the top cell. The MIM units 
 metal4, and a channel above a row with MIM units keeps 1.5 um from the row, because the kit
 wants 1.34 um between a MIM and any unrelated metal3. Both plates of every Cc/2 unit are
 wired as the schematic has them: the top plate (the first terminal) on NP or NN and the
-bottom plate on VIN. The cell is 41,316 um\ :sup:`2`, about a fifth of it the eleven MIM
-units. The channels are generous and could be packed tighter, since nothing in the shunt
-loop depends on the area.
+bottom plate on VIN. The cell is 149 by 356 um (52,997 um\ :sup:`2`), a sixth of it the
+eleven MIM units. The channels are generous and could be packed tighter, since nothing in
+the shunt loop depends on the area.
 
 Verification
    ``signoff run signoff/shunt_core.toml -j 2`` finds no violation in the kit's KLayout deck
-   or in Magic's full rules, LVS matches, and the extraction feeds the core's own row. The
-   planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its plates swapped) is
-   caught by LVS, which reports a top plate on VIN. A whole run takes about 15 s on two
-   cores, LVS and the extraction 2 s each.
+   or in Magic's full rules, LVS matches, and the extraction (2.44 pF of wiring) feeds the
+   core's own row. The planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its
+   plates swapped) is caught by LVS, which reports a top plate on VIN. A whole run takes
+   about 16 s on two cores, LVS and the extraction 2 s each.
 
 X against VOFS (extracted)
    The row ``core_x_error`` closes the shunt loop around the extracted core with the other
@@ -248,32 +246,44 @@ X against VOFS (extracted)
    =========  ========  =========  =========
    Corner     4 mA      12 mA      16 mA
    =========  ========  =========  =========
-   tt         -3.04 mV  -4.49 mV   -5.20 mV
-   slow_cold  -1.29 mV  -2.95 mV   -3.69 mV
-   fast_hot   -4.92 mV  -6.08 mV   -7.00 mV
+   tt         -0.11 mV  -0.29 mV   -0.37 mV
+   slow_cold  0.25 mV   -0.13 mV   -0.23 mV
+   fast_hot   -0.73 mV  -0.41 mV   -0.46 mV
    =========  ========  =========  =========
 
 Regulator on the extracted core
    With ``shunt_core`` in the regulator's configuration, its benches simulate the extracted
-   core and the other blocks as schematics. At tt:
+   core and the other blocks as schematics. The sense fold now mirrors the pass replica 1:1,
+   so it needs the LDO's ten-finger replica at 1:100. With the one-finger replica at 1:1000
+   the input misses its I-V line under load (``dc`` at tt, 12 mA in, 5 mA load: VIN 2.900 V,
+   -14.7%). With the ten-finger replica the same runs give, at tt:
 
-   =======================================================  =========  =========
-   Figure (``signoff sim``, tt)                             Extracted  Schematic
-   =======================================================  =========  =========
-   ``stab_shunt``, least margin, 100 pF to 4.7 nF in        52.0 deg   51.1 deg
-   ``stab_shunt``, least margin, 10 mA load                 52.2 deg   52.5 deg
-   ``dc`` at 12 mA in and 5 mA load, VOUT                   1.8064 V   1.8064 V
-   ``dc``, VIN against 2.2 V + 100 ohm x Iin                -1.44 %    -1.44 %
-   ``dc``, current besides load and shunt                   466.4 uA   466.1 uA
-   ``dc``, X against VOFS                                   -4.74 mV   -4.68 mV
-   ``dc``, X against VOFS, sigma of 8 mismatch samples      49.9 mV    51.9 mV
-   =======================================================  =========  =========
+   ====================================================  =========  =========
+   Figure (``signoff sim``, tt)                          Extracted  Schematic
+   ====================================================  =========  =========
+   ``stab_shunt``, least margin, 100 pF to 4.7 nF in     45.5 deg   45.7 deg
+   ``stab_shunt``, least margin, 10 mA load              45.3 deg   47.1 deg
+   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8064 V
+   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -1.47 %
+   ``dc``, current besides load and shunt                493.6 uA
+   ``dc``, X against VOFS                                -0.39 mV
+   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.1 mV
+   ====================================================  =========  =========
 
-   At slow_cold the least shunt-loop margin is 48.9 deg extracted and 47.5 deg on the
-   schematic. The wiring adds 2.07 pF to the core (the extraction's ``wiring_fF``) and moves no
-   margin by more than 1.4 deg. Note that the schematic no longer holds the wire-load estimates,
-   since a drawn cell takes its wiring from the extraction. The mismatch spread of X is about
-   twice the amplifier's share of the budget (22 mV) on the schematic and extracted alike.
+   The mismatch spread of X is now inside the amplifier's 22 mV share of the budget. The
+   shunt-loop margin is not. At slow_cold ``stab_shunt`` gives 41.5 deg (4 mA in, 2 mA load)
+   and 43.6 deg (12 mA in, 10 mA load) extracted, against 41.6 and 43.9 deg on the schematic,
+   so the row ``pm_shunt`` misses by about 3.5 deg with or without the wiring. The wiring
+   costs at most 1.8 deg at tt and 0.3 deg at slow_cold. Before the new device lists the same
+   bench gave 47.5 deg at slow_cold on the schematic (with the one-finger LDO replica). The
+   loss has not been traced here. The finding RV1 of the Design review of the architecture
+   expects the larger amplifier loads to cost margin, and the loop has to be rebalanced on the
+   schematic, since the wiring is not what sets it.
+
+Well tap distance of the fold sources
+   M4 and M5 at W 84 L 7 in two fingers each put diffusion 21 um from the nearest n-tap of the
+   guard ring, and Magic's LU.3 wants less than 15 um. They are now drawn as four fingers of
+   W 21 each, which also gives them an A B B A A B B A order.
 
 Generator cells named alike
    ``magic::gencell`` names a generated cell by a short hash of its parameters. M3 (W 5, two
