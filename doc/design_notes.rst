@@ -263,11 +263,11 @@ Regulator on the extracted core
    ====================================================  =========  =========
    ``stab_shunt``, least margin, 100 pF to 4.7 nF in     45.5 deg   45.7 deg
    ``stab_shunt``, least margin, 10 mA load              45.3 deg   47.1 deg
-   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8064 V
-   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -1.47 %
-   ``dc``, current besides load and shunt                493.6 uA
-   ``dc``, X against VOFS                                -0.39 mV
-   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.1 mV
+   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8064 V   1.8064 V
+   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -1.47 %    -1.47 %
+   ``dc``, current besides load and shunt                493.6 uA   493.1 uA
+   ``dc``, X against VOFS                                -0.39 mV   -0.39 mV
+   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.1 mV    16.2 mV
    ====================================================  =========  =========
 
    The mismatch spread of X is now inside the amplifier's 22 mV share of the budget. The
