@@ -38,7 +38,7 @@ set vpc_w 1.0;   set vpc_l 6.0           ;# M22: VPC about VIN - 1.35 V
 set vpcs_w 1.0;  set vpcs_l 2.0          ;# M23: 2 uA, VPC pole near 0.5 MHz
 set vnc_w 1.0;   set vnc_l 4.0           ;# M24: VNC about 1.15 V
 set vncs_w 5.0;  set vncs_l 2.0          ;# M25: half unit, 5 uA
-set cc_side 23.0                         ;# C1 to C4: Cc/2 = 2.1 pF as two units each
+set cc_side 28.0                         ;# C1 to C4: Cc/2 = 3.2 pF as two units each
 set sga_side 30.0                        ;# C7 to C11: about 9 pF on SGA
 set vpc_side 27.0                        ;# C5, C6: VPC filter
 set rdeg_w 0.35; set rdeg_l 26.0         ;# R1, R2: 25 kohm degeneration
@@ -276,7 +276,7 @@ foreach inst {C1 C2} { mim $inst $cc_side NP VIN }
 set top [channel $row_top]
 
 # bias legs, the lower Cc/2 pair and one VPC capacitor
-new_row [expr {$top + 1.0}] [expr {$vpc_side + 0.5}]
+new_row [expr {$top + 1.0}] [expr {max($cc_side, $vpc_side) + 0.5}]
 mos M3 nfet $tail_w $tail_l {T VSS T} [lrepeat $tail_nf NB] VSS
 mos M21 nfet $vpfs_w $vpfs_l {VPF VSS} {NB} VSS
 mos M23 nfet $vpcs_w $vpcs_l {VPC VSS} {NB} VSS
