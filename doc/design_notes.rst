@@ -228,20 +228,20 @@ X, SGA, NB, PB, RP) are labelled on those trunks in the top cell. The MIM units 
 metal4, and a channel above a row with MIM units keeps 1.5 um from the row, because the kit
 wants 1.34 um between a MIM and any unrelated metal3. Both plates of every Cc/2 unit are
 wired as the schematic has them: the top plate (the first terminal) on NP or NN and the
-bottom plate on VIN. The cell is 149 by 356 um (52,997 um\ :sup:`2`), a sixth of it the
+bottom plate on VIN. The cell is 159 by 362 um (57,513 um\ :sup:`2`), a sixth of it the
 eleven MIM units. The channels are generous and could be packed tighter, since nothing in
 the shunt loop depends on the area.
 
 Verification
    ``signoff run signoff/shunt_core.toml -j 2`` finds no violation in the kit's KLayout deck
-   or in Magic's full rules, LVS matches, and the extraction (2.44 pF of wiring) feeds the
+   or in Magic's full rules, LVS matches, and the extraction (2.55 pF of wiring) feeds the
    core's own row. The planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its
    plates swapped) is caught by LVS, which reports a top plate on VIN. A whole run takes
    about 16 s on two cores, LVS and the extraction 2 s each.
 
 X against VOFS (extracted)
-   The row ``core_x_error`` closes the shunt loop around the extracted core with the other
-   blocks as schematics, at 2 mA of load:
+   In ``signoff run signoff/shunt_core.toml`` the row ``core_x_error`` closes the shunt loop
+   around the extracted core with the other blocks as schematics, at 2 mA of load:
 
    =========  ========  =========  =========
    Corner     4 mA      12 mA      16 mA
@@ -253,32 +253,32 @@ X against VOFS (extracted)
 
 Regulator on the extracted core
    With ``shunt_core`` in the regulator's configuration, its benches simulate the extracted
-   core and the other blocks as schematics. The sense fold now mirrors the pass replica 1:1,
-   so it needs the LDO's ten-finger replica at 1:100. With the one-finger replica at 1:1000
-   the input misses its I-V line under load (``dc`` at tt, 12 mA in, 5 mA load: VIN 2.900 V,
-   -14.7%). With the ten-finger replica the same runs give, at tt:
+   core and the other blocks as schematics. The LDO in this tree still has its one-finger pass
+   replica at 1:1000, while the sense fold now mirrors the replica 1:1. At tt:
 
    ====================================================  =========  =========
    Figure (``signoff sim``, tt)                          Extracted  Schematic
    ====================================================  =========  =========
-   ``stab_shunt``, least margin, 100 pF to 4.7 nF in     45.5 deg   45.7 deg
-   ``stab_shunt``, least margin, 10 mA load              45.3 deg   47.1 deg
-   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8064 V   1.8064 V
-   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -1.47 %    -1.47 %
-   ``dc``, current besides load and shunt                493.6 uA   493.1 uA
-   ``dc``, X against VOFS                                -0.39 mV   -0.39 mV
-   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.1 mV    16.2 mV
+   ``stab_shunt``, least margin, 100 pF to 4.7 nF in     53.1 deg   54.5 deg
+   ``stab_shunt``, least margin, 10 mA load              53.0 deg   51.8 deg
+   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8063 V   1.8063 V
+   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -14.71 %   -14.70 %
+   ``dc``, current besides load and shunt                397.7 uA   397.1 uA
+   ``dc``, X against VOFS                                -0.24 mV   -0.24 mV
+   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.3 mV    16.2 mV
    ====================================================  =========  =========
 
-   The mismatch spread of X is now inside the amplifier's 22 mV share of the budget. The
-   shunt-loop margin is not. At slow_cold ``stab_shunt`` gives 41.5 deg (4 mA in, 2 mA load)
-   and 43.6 deg (12 mA in, 10 mA load) extracted, against 41.6 and 43.9 deg on the schematic,
-   so the row ``pm_shunt`` misses by about 3.5 deg with or without the wiring. The wiring
-   costs at most 1.8 deg at tt and 0.3 deg at slow_cold. Before the new device lists the same
-   bench gave 47.5 deg at slow_cold on the schematic (with the one-finger LDO replica). The
-   loss has not been traced here. The finding RV1 of the Design review of the architecture
-   expects the larger amplifier loads to cost margin, and the loop has to be rebalanced on the
-   schematic, since the wiring is not what sets it.
+   The input misses its I-V line (the limit is 5%) because the sense fold expects the LDO's
+   ten-finger replica at 1:100. With that LDO and nothing else changed, the same ``dc`` run
+   gives -1.51% extracted and on the schematic, 506.6 and 506.1 uA, and X within 0.39 mV. The
+   mismatch spread of X is inside the amplifier's 22 mV share of the budget in both.
+
+Shunt-loop margin with the new core devices
+   With the ten-finger LDO replica and the 3.2 pF Cc/2 units, ``stab_shunt`` (2.2 nF on the
+   output) misses its 45 deg at 16 mA in and 10 mA load: 27.0 deg extracted and 22.1 deg on
+   the schematic at tt, 50.5 and 44.5 deg at slow_cold. The extracted core has the higher
+   margin at both corners, so the wiring is not the cause. The cause has not been traced here,
+   and the loop has to be rebalanced on the schematic.
 
 Well tap distance of the fold sources
    M4 and M5 at W 84 L 7 in two fingers each put diffusion 21 um from the nearest n-tap of the
