@@ -305,6 +305,125 @@ Power-up runs
    and share benches clock the logic for 16 cycles, through the release of EN, and then hold
    the clock low until their DC window at 36 to 40 us. A dc run takes about 55 s.
 
+Layout of the core
+------------------
+
+The shunt amplifier and the sense node are drawn as one cell, ``shunt_core``, by the Magic
+script ``layout/shunt_core.tcl``. ``make layout`` runs it in about a second and writes
+``build/layout/shunt_core.gds``, together with ``build/core/shunt_core.spice``, the cell's
+schematic as one netlist (``spice/shunt_core.spice`` with the two xschem netlists inlined)
+that LVS compares against. Every device is a cell of the kit's own generator
+(``sky130::sky130_fd_pr__*_draw``) with its own guard ring, and every size, count and unit
+order sits in a variable at the top of the script. ``doc/shunt_core_layout.png`` is drawn
+from the GDS by ``tools/layout_png.py``.
+
+The devices stand in rows, from the bottom, and the MIM units close the rows on the right:
+
+========================  ==============================================================
+Row                       Contents
+========================  ==============================================================
+Degeneration              R1 and R2 on their sides, then C1 and C2 (Cc/2 into NP)
+Bias legs                 M3, M21, M23, M24, then C3 and C4 (Cc/2 into NN) and C5
+Input pair                M1 and M2 as two halves each, A B B A, in one deep n-well
+                          whose p-well is T, then C7
+NMOS mirror               M9, M11, M13 and M19A-F as one-finger units, three M19 units on
+                          each side of M11, M9, M13, a dummy at each end, then C6
+NMOS cascodes             M8, M10, M12, M18, then C8 and C9
+PMOS fold                 M4 and M5 in eight fingers on one diffusion (A B B A A B B A),
+                          M6 and M7 as halves (A B B A), M20, M22, M25
+PMOS mirror and cascodes  M14 amid M16A-F with a dummy at each end, M15, M17
+R3 and RB                 four equal res_high_po segments of R3 in a line, RB, then C10
+Sense fold                MDI1-4 and MDO1-4 on one diffusion (A B B A A B B A) with a
+                          dummy at each end, the cascodes MCI and MCO as A B B A, then C11
+========================  ==============================================================
+
+Each pin rises on metal3 from the top edge of its device into the channel above the row,
+where every net of the row has one metal2 track. A net that reaches more than one channel,
+and every port, has a metal3 trunk in the spine at the left edge. The ports (VIN, VSS, VOFS,
+X, SGA, NB, PB, RP) are labelled on those trunks in the top cell. The MIM units rise on
+metal4, and a channel above a row with MIM units keeps 1.5 um from the row, because the kit
+wants 1.34 um between a MIM and any unrelated metal3. Both plates of every Cc/2 unit are
+wired as the schematic has them: the top plate (the first terminal) on NP or NN and the
+bottom plate on VIN. The cell is 159 by 362 um (57,513 um\ :sup:`2`), a sixth of it the
+eleven MIM units. The channels are generous and could be packed tighter, since nothing in
+the shunt loop depends on the area.
+
+Verification
+   ``signoff run signoff/shunt_core.toml -j 2`` finds no violation in the kit's KLayout deck
+   or in Magic's full rules, LVS matches, and the extraction (2.55 pF of wiring) feeds the
+   core's own row. The planted fault ``swapped_cc_plates`` (the lower Cc/2 pair drawn with its
+   plates swapped) is caught by LVS, which reports a top plate on VIN. A whole run takes
+   about 16 s on two cores, LVS and the extraction 2 s each.
+
+X against VOFS (extracted)
+   In ``signoff run signoff/shunt_core.toml`` the row ``core_x_error`` closes the shunt loop
+   around the extracted core with the other blocks as schematics, at 2 mA of load:
+
+   =========  ========  =========  =========
+   Corner     4 mA      12 mA      16 mA
+   =========  ========  =========  =========
+   tt         -0.11 mV  -0.29 mV   -0.37 mV
+   slow_cold  0.25 mV   -0.13 mV   -0.23 mV
+   fast_hot   -0.73 mV  -0.41 mV   -0.46 mV
+   =========  ========  =========  =========
+
+Regulator on the extracted core
+   With ``shunt_core`` in the regulator's configuration, its benches simulate the extracted
+   core and the other blocks as schematics. The LDO in this tree still has its one-finger pass
+   replica at 1:1000, while the sense fold now mirrors the replica 1:1. At tt:
+
+   ====================================================  =========  =========
+   Figure (``signoff sim``, tt)                          Extracted  Schematic
+   ====================================================  =========  =========
+   ``stab_shunt``, least margin, 100 pF to 4.7 nF in     53.1 deg   54.5 deg
+   ``stab_shunt``, least margin, 10 mA load              53.0 deg   51.8 deg
+   ``dc`` at 12 mA in and 5 mA load, VOUT                1.8063 V   1.8063 V
+   ``dc``, VIN against 2.2 V + 100 ohm x Iin             -14.71 %   -14.70 %
+   ``dc``, current besides load and shunt                397.7 uA   397.1 uA
+   ``dc``, X against VOFS                                -0.24 mV   -0.24 mV
+   ``dc``, X against VOFS, sigma of 8 mismatch samples   13.3 mV    16.2 mV
+   ====================================================  =========  =========
+
+   The input misses its I-V line (the limit is 5%) because the sense fold expects the LDO's
+   ten-finger replica at 1:100. With that LDO and nothing else changed, the same ``dc`` run
+   gives -1.51% extracted and on the schematic, 506.6 and 506.1 uA, and X within 0.39 mV. The
+   mismatch spread of X is inside the amplifier's 22 mV share of the budget in both.
+
+Shunt-loop margin with the new core devices
+   With the ten-finger LDO replica and the 3.2 pF Cc/2 units, ``stab_shunt`` (2.2 nF on the
+   output) misses its 45 deg at 16 mA in and 10 mA load: 27.0 deg extracted and 22.1 deg on
+   the schematic at tt, 50.5 and 44.5 deg at slow_cold. The extracted core has the higher
+   margin at both corners, so the wiring is not the cause. The cause has not been traced here,
+   and the loop has to be rebalanced on the schematic.
+
+Well tap distance of the fold sources
+   M4 and M5 at W 84 L 7 in two fingers each put diffusion 21 um from the nearest n-tap of the
+   guard ring, and Magic's LU.3 wants less than 15 um. They are now drawn as four fingers of
+   W 21 each, which also gives them an A B B A A B B A order.
+
+Generator cells named alike
+   ``magic::gencell`` names a generated cell by a short hash of its parameters. M3 (W 5, two
+   fingers) and M21 (W 2.5, one finger) got the same name, so both were drawn into one cell
+   and the extraction found transistors of 3.78 um and a short from NB to VSS. The script now
+   creates one cell for each generator and parameter set under its own name and calls the
+   generator's draw procedure itself.
+
+Instance boxes after getcell
+   The box that ``select cell`` left after a placement was not always the new instance's, and
+   every row above the resistors was placed hundreds of microns too high. The generators draw
+   about the cell's origin, so the script takes each cell's half size once, when it is drawn,
+   and places instances by their centres.
+
+Ring taps of the resistors
+   Magic's bounding box of a res_high_po cell is 0.05 um larger than its GDS, so the contact
+   placed from the box missed the guard ring corner and left a sliver of local interconnect
+   (li.1). Those contacts are now placed from the resistor's width and length.
+
+MIM clearance and via pads
+   The first cut put the capacitor channels 1.2 um from the plates (capm.11 wants 1.34 um) and
+   left the metal3 pad between a metal4 riser and its track at 0.13 um\ :sup:`2` (met3.6 wants
+   0.24). The channels moved out and the pads grew to 0.6 by 0.42 um.
+
 Open
 ----
 
