@@ -227,18 +227,18 @@ C {lab_pin.sym} 2780 1800 0 0 {name=l137 lab=PG}
 C {lab_pin.sym} 2820 1830 0 1 {name=l138 lab=VOUT}
 C {lab_pin.sym} 2820 1800 0 1 {name=l139 lab=VIN}
 T {pass, 10 mA at 0.65 V drop slow cold, 1 um fingers} 2840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MRP L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MRP L=0.5 W=10 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l140 lab=VIN}
 C {lab_pin.sym} -20 2100 0 0 {name=l141 lab=PG}
 C {lab_pin.sym} 20 2130 0 1 {name=l142 lab=RD}
 C {lab_pin.sym} 20 2100 0 1 {name=l143 lab=VIN}
-T {sense replica, one 1 um finger, 1:1000} 40 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCS L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {sense replica, ten 1 um fingers spread through the pass array, 1:100} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCS L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l144 lab=RD}
 C {lab_pin.sym} 380 2100 0 0 {name=l145 lab=VCG}
 C {lab_pin.sym} 420 2130 0 1 {name=l146 lab=RP}
 C {lab_pin.sym} 420 2100 0 1 {name=l147 lab=RD}
-T {replica cascode, holds RD at VOUT} 440 2140 0 0 0.2 0.2 {}
+T {replica cascode, ten times MCD at ten times its current, holds RD at VOUT} 440 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2100 0 0 {name=MCD L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l148 lab=VOUT}
 C {lab_pin.sym} 780 2100 0 0 {name=l149 lab=VCG}
