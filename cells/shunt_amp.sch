@@ -212,18 +212,18 @@ C {lab_pin.sym} 1180 1000 0 0 {name=l138 lab=PB}
 C {lab_pin.sym} 1220 1030 0 1 {name=l139 lab=VNC}
 C {lab_pin.sym} 1220 1000 0 1 {name=l140 lab=VIN}
 T {half unit, 5 uA} 1260 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1300 0 0 {name=C1 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l141 lab=NP}
 C {lab_pin.sym} 0 1330 0 0 {name=l142 lab=VIN}
-T {Cc/2 = 2.1 pF into PMOS cascode source} 20 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C2 W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cc/2 = 3.2 pF into PMOS cascode source, above the LDO band at 4.7 nF out} 20 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1300 0 0 {name=C2 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 1270 0 0 {name=l143 lab=NP}
 C {lab_pin.sym} 300 1330 0 0 {name=l144 lab=VIN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=C3 W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1300 0 0 {name=C3 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 600 1270 0 0 {name=l145 lab=NN}
 C {lab_pin.sym} 600 1330 0 0 {name=l146 lab=VIN}
-T {Cc/2 = 2.1 pF into NMOS cascode source} 620 1340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C4 W=23 L=23 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {Cc/2 = 3.2 pF into NMOS cascode source} 620 1340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1300 0 0 {name=C4 W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 1270 0 0 {name=l147 lab=NN}
 C {lab_pin.sym} 900 1330 0 0 {name=l148 lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 1300 0 0 {name=C7 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
