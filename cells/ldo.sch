@@ -39,12 +39,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=MIR}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=OTO}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VIN}
 T {mirror load, matched to M3} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=40 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=160 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=NB}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail, eight NB units, 80 uA} 1640 40 0 0 0.2 0.2 {}
+T {tail, 80 uA at 16 times MTD, wide for headroom at slow_cold} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 lab=OTO}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 lab=LAG}
@@ -396,6 +396,12 @@ C {lab_pin.sym} -20 3300 0 0 {name=l248 lab=RUN}
 C {lab_pin.sym} 20 3330 0 1 {name=l249 lab=PG}
 C {lab_pin.sym} 20 3300 0 1 {name=l250 lab=VIN}
 T {second half of the pull-up} 40 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3300 0 0 {name=MSWC L=4 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 3270 0 1 {name=l900 lab=VIN}
+C {lab_pin.sym} 780 3300 0 0 {name=l901 lab=SWM}
+C {lab_pin.sym} 820 3330 0 1 {name=l902 lab=SWM}
+C {lab_pin.sym} 820 3300 0 1 {name=l903 lab=VIN}
+T {holds SWM within a threshold of VIN while both halves are off} 840 3340 0 0 0.2 0.2 {}
 C {capa.sym} 400 3300 0 0 {name=Cw_OTO m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 3270 0 1 {name=l251 lab=OTO}
 C {lab_pin.sym} 400 3330 0 1 {name=l252 lab=VSS}
@@ -422,7 +428,19 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3300 0 0 {name=CFF3 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2400 3270 0 1 {name=l263 lab=VOUT}
 C {lab_pin.sym} 2400 3330 0 1 {name=l264 lab=FB}
 T {third feed-forward unit} 2440 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
 C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
-T {mirror balance, 70 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
+T {mirror balance, 145 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3500 0 0 {name=MTD L=2 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 3470 0 1 {name=l904 lab=TB}
+C {lab_pin.sym} 1580 3500 0 0 {name=l905 lab=TB}
+C {lab_pin.sym} 1620 3530 0 1 {name=l906 lab=VSS}
+C {lab_pin.sym} 1620 3500 0 1 {name=l907 lab=VSS}
+T {tail diode, low current density sets the tail's low Vdsat} 1640 3540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 3500 0 0 {name=MTB L=2 W=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 1 {name=l908 lab=VIN}
+C {lab_pin.sym} 1980 3500 0 0 {name=l909 lab=PB}
+C {lab_pin.sym} 2020 3530 0 1 {name=l910 lab=TB}
+C {lab_pin.sym} 2020 3500 0 1 {name=l911 lab=VIN}
+T {half PB unit, 5 uA} 2040 3540 0 0 0.2 0.2 {}
