@@ -33,9 +33,8 @@ vdown down 0 dc 1.5 pulse(1.5 0 2u 10n 10n 1 2)
 bpen pen_src 0 v = 1.5*v(steady) + v(rising)*v(up) + v(falling)*v(down)
 rpen pen_src pass_en 1k
 
-* sense diode on RP
-vrp rp rpd dc 0
-xrp rpd rpd 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=5 L=2 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* RP held at the fold's input level
+vrp rp 0 dc 1.25
 
 * loads
 rload vout 0 1g
@@ -72,7 +71,10 @@ let oto_floor_margin_12ma_0ma = v(xldo.oto) - v(xldo.tail)
 let pg_12ma_0ma = v(xldo.pg)
 let pg_ceiling_margin_12ma_0ma = v(vin) - v(xldo.pg)
 let iq_ua_12ma_0ma = i(vssm)*1e6
-let rp_ratio_12ma_0ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_12ma_0ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_12ma_0ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_12ma_0ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_12ma_0ma = v(vin) - v(xldo.swm)
 echo "vout_12ma_0ma = $&vout_12ma_0ma"
 echo "vin_12ma_0ma = $&vin_12ma_0ma"
 echo "oto_12ma_0ma = $&oto_12ma_0ma"
@@ -82,6 +84,9 @@ echo "pg_12ma_0ma = $&pg_12ma_0ma"
 echo "pg_ceiling_margin_12ma_0ma = $&pg_ceiling_margin_12ma_0ma"
 echo "iq_ua_12ma_0ma = $&iq_ua_12ma_0ma"
 echo "rp_ratio_12ma_0ma = $&rp_ratio_12ma_0ma"
+echo "tail_headroom_12ma_0ma = $&tail_headroom_12ma_0ma"
+echo "mirror_headroom_12ma_0ma = $&mirror_headroom_12ma_0ma"
+echo "swm_below_vin_12ma_0ma = $&swm_below_vin_12ma_0ma"
 
 alter @viin[dc] = 12m
 alter rload = 360
@@ -94,7 +99,10 @@ let oto_floor_margin_12ma_5ma = v(xldo.oto) - v(xldo.tail)
 let pg_12ma_5ma = v(xldo.pg)
 let pg_ceiling_margin_12ma_5ma = v(vin) - v(xldo.pg)
 let iq_ua_12ma_5ma = i(vssm)*1e6
-let rp_ratio_12ma_5ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_12ma_5ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_12ma_5ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_12ma_5ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_12ma_5ma = v(vin) - v(xldo.swm)
 echo "vout_12ma_5ma = $&vout_12ma_5ma"
 echo "vin_12ma_5ma = $&vin_12ma_5ma"
 echo "oto_12ma_5ma = $&oto_12ma_5ma"
@@ -104,6 +112,9 @@ echo "pg_12ma_5ma = $&pg_12ma_5ma"
 echo "pg_ceiling_margin_12ma_5ma = $&pg_ceiling_margin_12ma_5ma"
 echo "iq_ua_12ma_5ma = $&iq_ua_12ma_5ma"
 echo "rp_ratio_12ma_5ma = $&rp_ratio_12ma_5ma"
+echo "tail_headroom_12ma_5ma = $&tail_headroom_12ma_5ma"
+echo "mirror_headroom_12ma_5ma = $&mirror_headroom_12ma_5ma"
+echo "swm_below_vin_12ma_5ma = $&swm_below_vin_12ma_5ma"
 
 alter @viin[dc] = 12m
 alter rload = 180
@@ -116,7 +127,10 @@ let oto_floor_margin_12ma_10ma = v(xldo.oto) - v(xldo.tail)
 let pg_12ma_10ma = v(xldo.pg)
 let pg_ceiling_margin_12ma_10ma = v(vin) - v(xldo.pg)
 let iq_ua_12ma_10ma = i(vssm)*1e6
-let rp_ratio_12ma_10ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_12ma_10ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_12ma_10ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_12ma_10ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_12ma_10ma = v(vin) - v(xldo.swm)
 echo "vout_12ma_10ma = $&vout_12ma_10ma"
 echo "vin_12ma_10ma = $&vin_12ma_10ma"
 echo "oto_12ma_10ma = $&oto_12ma_10ma"
@@ -126,6 +140,9 @@ echo "pg_12ma_10ma = $&pg_12ma_10ma"
 echo "pg_ceiling_margin_12ma_10ma = $&pg_ceiling_margin_12ma_10ma"
 echo "iq_ua_12ma_10ma = $&iq_ua_12ma_10ma"
 echo "rp_ratio_12ma_10ma = $&rp_ratio_12ma_10ma"
+echo "tail_headroom_12ma_10ma = $&tail_headroom_12ma_10ma"
+echo "mirror_headroom_12ma_10ma = $&mirror_headroom_12ma_10ma"
+echo "swm_below_vin_12ma_10ma = $&swm_below_vin_12ma_10ma"
 
 alter @viin[dc] = 4m
 alter rload = 900
@@ -138,7 +155,10 @@ let oto_floor_margin_4ma_2ma = v(xldo.oto) - v(xldo.tail)
 let pg_4ma_2ma = v(xldo.pg)
 let pg_ceiling_margin_4ma_2ma = v(vin) - v(xldo.pg)
 let iq_ua_4ma_2ma = i(vssm)*1e6
-let rp_ratio_4ma_2ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_4ma_2ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_4ma_2ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_4ma_2ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_4ma_2ma = v(vin) - v(xldo.swm)
 echo "vout_4ma_2ma = $&vout_4ma_2ma"
 echo "vin_4ma_2ma = $&vin_4ma_2ma"
 echo "oto_4ma_2ma = $&oto_4ma_2ma"
@@ -148,6 +168,9 @@ echo "pg_4ma_2ma = $&pg_4ma_2ma"
 echo "pg_ceiling_margin_4ma_2ma = $&pg_ceiling_margin_4ma_2ma"
 echo "iq_ua_4ma_2ma = $&iq_ua_4ma_2ma"
 echo "rp_ratio_4ma_2ma = $&rp_ratio_4ma_2ma"
+echo "tail_headroom_4ma_2ma = $&tail_headroom_4ma_2ma"
+echo "mirror_headroom_4ma_2ma = $&mirror_headroom_4ma_2ma"
+echo "swm_below_vin_4ma_2ma = $&swm_below_vin_4ma_2ma"
 
 alter @viin[dc] = 2.7m
 alter rload = 900
@@ -160,7 +183,10 @@ let oto_floor_margin_2p7ma_2ma = v(xldo.oto) - v(xldo.tail)
 let pg_2p7ma_2ma = v(xldo.pg)
 let pg_ceiling_margin_2p7ma_2ma = v(vin) - v(xldo.pg)
 let iq_ua_2p7ma_2ma = i(vssm)*1e6
-let rp_ratio_2p7ma_2ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_2p7ma_2ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_2p7ma_2ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_2p7ma_2ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_2p7ma_2ma = v(vin) - v(xldo.swm)
 echo "vout_2p7ma_2ma = $&vout_2p7ma_2ma"
 echo "vin_2p7ma_2ma = $&vin_2p7ma_2ma"
 echo "oto_2p7ma_2ma = $&oto_2p7ma_2ma"
@@ -170,6 +196,9 @@ echo "pg_2p7ma_2ma = $&pg_2p7ma_2ma"
 echo "pg_ceiling_margin_2p7ma_2ma = $&pg_ceiling_margin_2p7ma_2ma"
 echo "iq_ua_2p7ma_2ma = $&iq_ua_2p7ma_2ma"
 echo "rp_ratio_2p7ma_2ma = $&rp_ratio_2p7ma_2ma"
+echo "tail_headroom_2p7ma_2ma = $&tail_headroom_2p7ma_2ma"
+echo "mirror_headroom_2p7ma_2ma = $&mirror_headroom_2p7ma_2ma"
+echo "swm_below_vin_2p7ma_2ma = $&swm_below_vin_2p7ma_2ma"
 
 alter @viin[dc] = 16m
 alter rload = 1g
@@ -182,7 +211,10 @@ let oto_floor_margin_16ma_0ma = v(xldo.oto) - v(xldo.tail)
 let pg_16ma_0ma = v(xldo.pg)
 let pg_ceiling_margin_16ma_0ma = v(vin) - v(xldo.pg)
 let iq_ua_16ma_0ma = i(vssm)*1e6
-let rp_ratio_16ma_0ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/1000)
+let rp_ratio_16ma_0ma = i(vrp)/(@m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/100)
+let tail_headroom_16ma_0ma = v(xldo.tail) - @m.xldo.xm5.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let mirror_headroom_16ma_0ma = v(vin) - v(xldo.oto) - abs(@m.xldo.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let swm_below_vin_16ma_0ma = v(vin) - v(xldo.swm)
 echo "vout_16ma_0ma = $&vout_16ma_0ma"
 echo "vin_16ma_0ma = $&vin_16ma_0ma"
 echo "oto_16ma_0ma = $&oto_16ma_0ma"
@@ -192,6 +224,9 @@ echo "pg_16ma_0ma = $&pg_16ma_0ma"
 echo "pg_ceiling_margin_16ma_0ma = $&pg_ceiling_margin_16ma_0ma"
 echo "iq_ua_16ma_0ma = $&iq_ua_16ma_0ma"
 echo "rp_ratio_16ma_0ma = $&rp_ratio_16ma_0ma"
+echo "tail_headroom_16ma_0ma = $&tail_headroom_16ma_0ma"
+echo "mirror_headroom_16ma_0ma = $&mirror_headroom_16ma_0ma"
+echo "swm_below_vin_16ma_0ma = $&swm_below_vin_16ma_0ma"
 
 * output resistance from 1 to 9 mA
 alter @viin[dc] = 12m

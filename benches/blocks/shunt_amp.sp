@@ -56,6 +56,11 @@ Rofs_o ofs vofs_o 1k
 Xa_o vin_o 0 vofs_o x_o sga_o nb_o pb_o shunt_amp
 Csg_o sga_o 0 5.5p
 
+* probes for the mirror poles, zero except in their own AC run
+Io_ng1 0 xa_o.ng1 dc 0 ac 0
+Io_ng2 0 xa_o.ng2 dc 0 ac 0
+Io_pg2 0 xa_o.pg2 dc 0 ac 0
+
 * Output drive against a held SGA
 Vin_c vin_c 0 3.4
 Vx_c xs_c 0 1.6
@@ -197,6 +202,39 @@ echo "pm_deg = $&pm_min"
 echo "fc_at_pm_min_mhz = $&fcm"
 echo "fcasc_min_mhz = $&fpm"
 echo "fc_over_fcasc_max = $&ratio_max"
+
+* headroom at VIN = 2.47 V, X at VOFS (drain-source voltage over Vdsat)
+op
+let head_m4 = abs(@m.xa_o.xm4.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa_o.xm4.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let head_m9 = @m.xa_o.xm9.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xa_o.xm9.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let head_m19 = @m.xa_o.xm19a.msky130_fd_pr__nfet_g5v0d10v5[vds] - @m.xa_o.xm19a.msky130_fd_pr__nfet_g5v0d10v5[vdsat]
+let head_m14 = abs(@m.xa_o.xm14.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa_o.xm14.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let head_m16 = abs(@m.xa_o.xm16a.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xa_o.xm16a.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+echo "headroom_m4 = $&head_m4"
+echo "headroom_m9 = $&head_m9"
+echo "headroom_m19 = $&head_m19"
+echo "headroom_m14 = $&head_m14"
+echo "headroom_m16 = $&head_m16"
+
+* cascode-source poles, gm of each cascode over the capacitance at its source
+let c_np = @c.xa_o.xc1.c1[capacitance] + @c.xa_o.xc2.c1[capacitance]
+let c_nn = @c.xa_o.xc3.c1[capacitance] + @c.xa_o.xc4.c1[capacitance]
+let fp_np = @m.xa_o.xm17.msky130_fd_pr__pfet_g5v0d10v5[gm] / (2 * pi * c_np) / 1e6
+let fp_nn = @m.xa_o.xm18.msky130_fd_pr__nfet_g5v0d10v5[gm] / (2 * pi * c_nn) / 1e6
+echo "cascode_pole_np_mhz = $&fp_np"
+echo "cascode_pole_nn_mhz = $&fp_nn"
+
+* mirror poles: a test current into each mirror gate node, its impedance 3 dB down
+foreach node ng1 ng2 pg2
+  alter io_$node acmag=1
+  ac dec 40 1e5 1e10
+  let zdb = vdb(xa_o.$node)
+  let z3 = zdb[0] - 3
+  meas ac fpole when zdb=z3
+  let fpole_mhz = fpole / 1e6
+  echo "load_pole_mhz_$node = $&fpole_mhz"
+  alter io_$node acmag=0
+end
 
 * output swing at VIN = 2.47 V
 dc vx_o 2.1 2.3 0.001
