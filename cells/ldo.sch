@@ -428,10 +428,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3300 0 0 {name=CFF3 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2400 3270 0 1 {name=l263 lab=VOUT}
 C {lab_pin.sym} 2400 3330 0 1 {name=l264 lab=FB}
 T {third feed-forward unit} 2440 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=8.5 L=8.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
 C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
-T {mirror balance, 145 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
+T {mirror balance, 70 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3500 0 0 {name=MTD L=2 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 3470 0 1 {name=l904 lab=TB}
 C {lab_pin.sym} 1580 3500 0 0 {name=l905 lab=TB}
