@@ -39,12 +39,12 @@ C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=MIR}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=OTO}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VIN}
 T {mirror load, matched to M3} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=40 nf=8 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=160 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TAIL}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=NB}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail, eight NB units, 80 uA} 1640 40 0 0 0.2 0.2 {}
+T {tail, 80 uA at 16 times MTD, wide for headroom at slow_cold} 1640 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 lab=OTO}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 lab=LAG}
@@ -227,18 +227,18 @@ C {lab_pin.sym} 2780 1800 0 0 {name=l137 lab=PG}
 C {lab_pin.sym} 2820 1830 0 1 {name=l138 lab=VOUT}
 C {lab_pin.sym} 2820 1800 0 1 {name=l139 lab=VIN}
 T {pass, 10 mA at 0.65 V drop slow cold, 1 um fingers} 2840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MRP L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2100 0 0 {name=MRP L=0.5 W=10 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l140 lab=VIN}
 C {lab_pin.sym} -20 2100 0 0 {name=l141 lab=PG}
 C {lab_pin.sym} 20 2130 0 1 {name=l142 lab=RD}
 C {lab_pin.sym} 20 2100 0 1 {name=l143 lab=VIN}
-T {sense replica, one 1 um finger, 1:1000} 40 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCS L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {sense replica, ten 1 um fingers spread through the pass array, 1:100} 40 2140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 2100 0 0 {name=MCS L=0.5 W=100 nf=10 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l144 lab=RD}
 C {lab_pin.sym} 380 2100 0 0 {name=l145 lab=VCG}
 C {lab_pin.sym} 420 2130 0 1 {name=l146 lab=RP}
 C {lab_pin.sym} 420 2100 0 1 {name=l147 lab=RD}
-T {replica cascode, holds RD at VOUT} 440 2140 0 0 0.2 0.2 {}
+T {replica cascode, ten times MCD at ten times its current, holds RD at VOUT} 440 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 2100 0 0 {name=MCD L=0.5 W=10 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l148 lab=VOUT}
 C {lab_pin.sym} 780 2100 0 0 {name=l149 lab=VCG}
@@ -396,6 +396,12 @@ C {lab_pin.sym} -20 3300 0 0 {name=l248 lab=RUN}
 C {lab_pin.sym} 20 3330 0 1 {name=l249 lab=PG}
 C {lab_pin.sym} 20 3300 0 1 {name=l250 lab=VIN}
 T {second half of the pull-up} 40 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 3300 0 0 {name=MSWC L=4 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 3270 0 1 {name=l900 lab=VIN}
+C {lab_pin.sym} 780 3300 0 0 {name=l901 lab=SWM}
+C {lab_pin.sym} 820 3330 0 1 {name=l902 lab=SWM}
+C {lab_pin.sym} 820 3300 0 1 {name=l903 lab=VIN}
+T {holds SWM within a threshold of VIN while both halves are off} 840 3340 0 0 0.2 0.2 {}
 C {capa.sym} 400 3300 0 0 {name=Cw_OTO m=1 value=20f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 400 3270 0 1 {name=l251 lab=OTO}
 C {lab_pin.sym} 400 3330 0 1 {name=l252 lab=VSS}
@@ -426,3 +432,15 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
 C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
 T {mirror balance, 70 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3500 0 0 {name=MTD L=2 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 3470 0 1 {name=l904 lab=TB}
+C {lab_pin.sym} 1580 3500 0 0 {name=l905 lab=TB}
+C {lab_pin.sym} 1620 3530 0 1 {name=l906 lab=VSS}
+C {lab_pin.sym} 1620 3500 0 1 {name=l907 lab=VSS}
+T {tail diode, low current density sets the tail's low Vdsat} 1640 3540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2000 3500 0 0 {name=MTB L=2 W=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 3470 0 1 {name=l908 lab=VIN}
+C {lab_pin.sym} 1980 3500 0 0 {name=l909 lab=PB}
+C {lab_pin.sym} 2020 3530 0 1 {name=l910 lab=TB}
+C {lab_pin.sym} 2020 3500 0 1 {name=l911 lab=VIN}
+T {half PB unit, 5 uA} 2040 3540 0 0 0.2 0.2 {}
