@@ -21,6 +21,16 @@ op
 let vin_op = v(vin)
 let vout_op = v(vout)
 let x_error_mv = (v(xdut.x) - v(vofs)) * 1e3
-print vin_op vout_op x_error_mv v(rdy)
+let rdy_op = v(rdy)
+print vin_op vout_op rdy_op
+
+* X counts only at a regulating operating point
+if abs(vout_op - 1.8) > 0.036
+  let x_error_mv = 999
+end
+if rdy_op < 0.5 * v(vddl)
+  let x_error_mv = 999
+end
+print x_error_mv
 .endc
 .end
