@@ -51,6 +51,35 @@ Loop-gain measurement
    crossed 0 dB first read as a 1,000 deg margin, since the running minimum kept its start
    value. The script now starts every case at -820 deg, so such a loop fails its row.
 
+Amplifier mismatch offset
+   With the kit's mismatch models the amplifier's offset had a sigma of about 38 mV. The input
+   pair is degenerated to about 20 uS, and the folded mirrors ran in weak inversion at a gm/I
+   of about 16, so every mirror threshold counted about ten times at the input. Three times
+   the mirror area at the same W/L still gave 41 mV over 12 seeds (``share_sigma``, tt,
+   -40 C), because the second-stage mirrors (M13, M14, M16) weigh as much as M9 and M11.
+   The mirror units now run at a gm/I of about 5 (NMOS W=4 L=3, PMOS W=8 L=3) and the fold
+   sources M4 and M5 are W=84 L=7, at the W/L that PB sets. A threshold error in a mirror unit
+   then counts about three times. VNC rises to about 1.5 V and VPC falls to about VIN - 1.8 V
+   so that the slower units stay saturated. Their poles moved to the NG1, NG2 and PG2 figures
+   in the table below. They act only on the path through X. The compensation current through
+   Cc reaches SGA through the cascodes and passes none of them.
+
+Headroom of M14 and M16
+   M14 and M16 had 13 mV between drain-source voltage and Vdsat at slow_cold and VIN 2.47 V,
+   because VPC sat only about 1.4 V under VIN. The VPC diode M22 is now W=1 L=6, which puts
+   VPC about 1.8 V under VIN.
+
+Margin with 4.7 nF on the output
+   With the output at 4.7 nF the LDO's crossover at 10 mA falls into the shunt loop's band,
+   and the shunt loop read 37.3 deg at slow_cold, 12 mA in, 10 mA load and 100 pF in
+   (``stab_shunt``). More capacitance at SGA lowered the crossover further into the LDO's band
+   and gave 36.8 deg, and a smaller Cc gave 27.2 deg. Cc/2 is now 3.2 pF (28 um squares),
+   which keeps the crossover above that band, and gave 44.1 deg. With the LDO's new tail
+   (see LDO) the same point reads 50.4 deg. A Cc/2 of 4.1 pF gained nothing more at 10 mA
+   load and cost 7 deg at fast_hot, 16 mA, 100 pF, where the crossover nears the
+   cascode-source pole. Doubling the LDO's mirror balance capacitor raised the 10 mA case by
+   1.5 deg but cost 11 deg at fast_hot, 12 mA in, 2 mA load, so it stays at 70 fF.
+
 LDO
 ---
 
@@ -92,6 +121,26 @@ Offset at ff, 105 C, 16 mA, no load
    VOUT read 1.838 V. A lower base sink (0.5 uA), a 70 uA minimum load and a wider mirror
    brought it to 1.819 V.
 
+Replica of ten fingers
+   One 1 um replica finger at 1:1000 had a sigma of 14.7% against the pass array. The replica
+   is now ten fingers at 1:100 (they must be spread through the pass array in layout), and its
+   cascode MCS is ten times MCD at ten times its current, so RD still sits at VOUT. The
+   replica's own current now goes to VSS, about 90 uA more quiescent current at 10 mA load.
+   Note that the replica fingers still bin by finger width, as the pass does.
+
+Pull-up middle node
+   The middle node SWM of the current-limited pull-up had no DC path while both halves were
+   off, and ``make stress`` found it 13.5 V below the highest node when EN fell. A small PMOS
+   diode from VIN (MSWC, W=0.5 L=4) now holds SWM within a threshold of VIN while the pull-up
+   is off and carries no current while it is on.
+
+Tail headroom at slow_cold
+   The OTA tail (eight NB units) had about 11 mV over Vdsat at slow_cold and VIN 2.48 V,
+   because TAIL sits a threshold under VREF. The tail is now W=160 L=2 fed from its own diode
+   MTD (W=10 L=2) at 5 uA from a PB half unit, 80 uA at a quarter of the former current
+   density. The block bench gives 114 mV at ss, -40 C, VIN 2.47 V, for 5 uA more quiescent
+   current. Its least loop margin there fell from 49.6 to 46.3 deg (2.2 nF, 10 mA).
+
 Two loops at 100 pF
 -------------------
 
@@ -112,6 +161,56 @@ tracking-sink unit that halves the follower's lag, and a 200 um follower that gi
 ceiling margin. The least margin is now 46.9 deg (slow_cold, shunt loop, 12 mA in, 10 mA load).
 More capacitance at SGA was tried first and made the shunt loop worse (38.9 to 30.8 deg at
 4 mA, 2 mA load).
+
+With 4.7 nF on the output as well, the shunt loop lost its margin at 10 mA load first, since the
+LDO's crossover then falls into the shunt loop's band (see Shunt loop). Every combination of
+2.2 and 4.7 nF on the output with 100 pF to 4.7 nF on the input is now run at each point, and
+the least margin over the 16 cases is the figure.
+
+Current share
+-------------
+
+Paralleled modules split the line by their input characteristics, so what matters is each
+module's offset from the ideal line, the VIN error at a given current. A module on a shared
+20 mA line takes 10 mA plus the difference of the two offsets over 200 ohm, so the share error
+is that difference over 2 V. A sigma of 10 mV in each module's offset is a share sigma of 0.71%.
+
+The first cut shared within 0.04 to 11.2% over 10 samples at tt, -40 C. Its pass replica was
+one 1 um finger, its amplifier mirrors ran in weak inversion, and its sense mirror was 1:10
+from one diode unit with the output drain at 2.2 V against the diode's 1 V. The sense path now
+has these parts:
+
+- a pass replica of ten fingers at 1:100 (see LDO);
+- a 1:1 fold in ``sense``, a self-biased cascode mirror of identical units: four input and four
+  output units W=8 L=4, interleaved in layout, under two cascode units W=10 L=1 a side, whose
+  gates sit on RP, 1.5 kohm (RB) above the bottom gates, so both bottom drains sit at one
+  voltage whatever X is;
+- the amplifier mirrors at low gm/I (see Shunt loop).
+
+``tools/share_sigma.py`` runs ``benches/blocks/share_sigma.sp`` once for each seed with the
+kit's mismatch models, and each contributor is measured on its own copy of the block at the
+share point (4.08 mA through the pass, 5.3 mA in the shunt, VIN 3.15 V). The sigmas below are
+over SEEDS_TT seeds at tt, -40 C (schematic).
+
+===================  ==========  ==============
+Contributor          sigma (mV)  first cut (mV)
+===================  ==========  ==============
+Pass replica         S_PASS      58
+Amplifier offset     S_AMP       38
+Fold                 S_FOLD      13
+Shunt replica        S_SHUNT     5
+R3                   S_R3        3
+Total                S_TOTAL     about 70
+===================  ==========  ==============
+
+That predicts a share sigma of S_PCT%. ``share`` gives 0.02 to 1.79% over the 10 samples at
+slow_cold, -40 C and 0.05 to 1.64% over the 8 valid samples at tt, -40 C (schematic). In samples
+1 and 7 at tt one module latched off during blanking (see Open).
+
+The pass replica now leads. Its fingers run at the pass array's current density, about 4 uA
+a finger at 4 mA load where gm/I is about 10, so their 5.4 mV threshold sigma is a current
+sigma of about 5%. Twenty fingers at 1:50 would take a third of the total variance away but
+add 100 uA of quiescent current at 10 mA load, which the 800 uA budget cannot carry.
 
 Bias
 ----
@@ -200,12 +299,30 @@ Latch-off at fast_hot, 4 mA
    been found yet. The rows stand in ``signoff/pending``.
 
 LDO pull-up node below ground
-   ``make stress`` finds the middle node of the LDO's current-limited gate pull-up (two long
-   PMOS devices in series) far below ground when EN falls under load, 13.5 V from the highest
-   node. The node has no defined path while both devices are off. The two shutdown runs stand
-   in ``signoff/pending`` as listed misses.
+   SWM now has a defined path (see LDO). ``make stress`` has not been rerun since, so the two
+   shutdown runs stay in ``signoff/pending`` until it is.
 
-Current share
-   Two modules on 20 mA share within 0.04 to 11.2% over 10 samples at tt, -40 C, against 8%.
-   The sense path's mismatch is about twice its 1.5% budget, and in one sample both modules
-   latched off as the soft start pulled VIN down at -40 C.
+LDO margin at 10 mA load
+   ``stab_ldo`` at 10 mA load, 100 pF in and 2.2 nF out now reads 40.8 to 45.9 deg (fast_hot,
+   16 mA, the least), against 50.05 deg in the ``signoff run`` of commit 2d459cd. The same run on
+   the first cut's three cells gives 51.1 deg at fast_hot, 16 mA, 10 mA load. Putting back one
+   replica finger gave 50.6 deg, but at 1:1000 the sense ratio and VIN are wrong, so that run
+   only shows that the loss comes with the ten-finger replica's current in the fold. The fold's
+   bottom units (W=8 L=2 and W=4 L=2), 1 and 3 pF on RG, the replica cascode's width, the
+   first cut's amplifier mirrors, the first cut's OTA tail and the first cut's Cc each left it
+   between 39.8 and 42.6 deg. The cause has not been found.
+
+LDO mirror output at fast_hot, no load
+   At ff, 105 C, 16 mA in and no load (VIN 4.09 V on a 117 ohm line) the OTA's mirror output
+   M4 sits 39 mV inside triode, and VOUT reads 1.826 V there (``benches/blocks/ldo.sp`` on
+   the ff models). A 400 um follower brought it to 11 mV of headroom but cost 6 deg of LDO
+   margin at ss, -40 C, 10 mA load, and a wider input pair and mirror cost more. It stays
+   open.
+
+Share samples latched off
+   In ``share`` at tt, -40 C, samples 1 and 7 of 10 end with module A off (VOUT about 4 mV).
+   A rerun of sample 1 with more nodes saved, on an earlier build with twice the LDO's mirror
+   balance capacitor (samples 1 and 3 latched off there), shows A's tripped state set at about 13.7 us, inside blanking, with
+   US low and RDY high at every saved point, and both PASS_EN falling together for about
+   1 us. This looks like the one-step logic upset of the first review and not like an
+   under-shunt event. The two samples' err_pct is not a share figure.

@@ -88,7 +88,7 @@ echo "d_fold_mv = $&d_fold_mv"
 set d_fold_mv = "$&d_fold_mv"
 
 * shunt gate that gives the shunt current
-dc vsg 0.8 2.2 0.002
+dc vsg 0.9 1.7 0.01
 meas dc sg_op when i(vssph)=$ishunt
 alter vsg dc = $&sg_op
 op
@@ -100,7 +100,7 @@ echo "d_shunt_mv = $&d_shunt_mv"
 set d_shunt_mv = "$&d_shunt_mv"
 
 * amplifier offset: X at which the output current into SGA is zero
-dc vxa 2.05 2.35 0.0005
+dc vxa 2.0 2.4 0.001
 meas dc x_balance when i(vsga)=0
 let d_amp_mv = 1000 * (x_balance - 2.2)
 echo "d_amp_mv = $&d_amp_mv"
