@@ -60,14 +60,17 @@ Amplifier mismatch offset
    The mirror units now run at a gm/I of about 5 (NMOS W=4 L=3, PMOS W=8 L=3) and the fold
    sources M4 and M5 are W=84 L=7, at the W/L that PB sets. A threshold error in a mirror unit
    then counts about three times. VNC rises to about 1.5 V and VPC falls to about VIN - 1.8 V
-   so that the slower units stay saturated. Their poles moved to the NG1, NG2 and PG2 figures
-   in the table below. They act only on the path through X. The compensation current through
-   Cc reaches SGA through the cascodes and passes none of them.
+   so that the slower units stay saturated. The block bench puts the NG1, NG2 and PG2 poles
+   at 36, 141 and 18 MHz (tt, VIN 2.47 V), where the first cut had about 87, 590 and 60 MHz
+   by the same probe. They act only on the path through X. The compensation current through
+   Cc reaches SGA through the cascodes and passes none of them, and the cascode-source poles
+   sit at 54 and 57 MHz.
 
 Headroom of M14 and M16
    M14 and M16 had 13 mV between drain-source voltage and Vdsat at slow_cold and VIN 2.47 V,
    because VPC sat only about 1.4 V under VIN. The VPC diode M22 is now W=1 L=6, which puts
-   VPC about 1.8 V under VIN.
+   VPC about 1.8 V under VIN. The block bench on the ss models at -40 C and VIN 2.47 V gives
+   74 mV for M14 and M16, 101 mV for M4 and 144 mV for M9 and M19.
 
 Margin with 4.7 nF on the output
    With the output at 4.7 nF the LDO's crossover at 10 mA falls into the shunt loop's band,
@@ -190,27 +193,28 @@ has these parts:
 ``tools/share_sigma.py`` runs ``benches/blocks/share_sigma.sp`` once for each seed with the
 kit's mismatch models, and each contributor is measured on its own copy of the block at the
 share point (4.08 mA through the pass, 5.3 mA in the shunt, VIN 3.15 V). The sigmas below are
-over SEEDS_TT seeds at tt, -40 C (schematic).
+over 20 seeds at tt, -40 C (schematic).
 
-===================  ==========  ==============
-Contributor          sigma (mV)  first cut (mV)
-===================  ==========  ==============
-Pass replica         S_PASS      58
-Amplifier offset     S_AMP       38
-Fold                 S_FOLD      13
-Shunt replica        S_SHUNT     5
-R3                   S_R3        3
-Total                S_TOTAL     about 70
-===================  ==========  ==============
+===================  ==========  =====================
+Contributor          sigma (mV)  first cut, review (mV)
+===================  ==========  =====================
+Pass replica         18.9        58
+Amplifier offset     12.0        38
+Fold                 3.3         13
+Shunt replica        7.6         5
+R3                   3.3         3
+Total                27.9        about 70
+===================  ==========  =====================
 
-That predicts a share sigma of S_PCT%. ``share`` gives 0.02 to 1.79% over the 10 samples at
-slow_cold, -40 C and 0.05 to 1.64% over the 8 valid samples at tt, -40 C (schematic). In samples
-1 and 7 at tt one module latched off during blanking (see Open).
+That predicts a share sigma of 1.97%, more than the spread that ``share`` shows. ``share``
+gives 0.02 to 1.79% over the 10 samples at slow_cold, -40 C and 0.05 to 1.64% over the 8 valid
+samples at tt, -40 C (schematic). In samples 1 and 7 at tt one module latched off during
+blanking (see Open).
 
 The pass replica now leads. Its fingers run at the pass array's current density, about 4 uA
 a finger at 4 mA load where gm/I is about 10, so their 5.4 mV threshold sigma is a current
-sigma of about 5%. Twenty fingers at 1:50 would take a third of the total variance away but
-add 100 uA of quiescent current at 10 mA load, which the 800 uA budget cannot carry.
+sigma of about 5%. Twenty fingers at 1:50 would take about a quarter of the total variance
+away but add 100 uA of quiescent current at 10 mA load, which the 800 uA budget cannot carry.
 
 Bias
 ----
