@@ -54,8 +54,10 @@ $(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
 	$(PYTHON) tools/logic_spice.py $< $(STDCELLS) --top undershunt_filter -o $@
 
 # every node of the start-up, load-step and shutdown runs at tt, against the 5.5 V rating of the 5 V devices
+# The logic's cells are thin-oxide devices on VDDL, and the kit's cell netlists give their inner nodes no
+# junctions, so those nodes float far past the rails in simulation and are left out.
 stress: $(STRESS)
-	$(PYTHON) tools/device_stress.py $^ --limit 5.5 --pending signoff/pending
+	$(PYTHON) tools/device_stress.py $^ --limit 5.5 --pending signoff/pending --skip '\.xlogic\.|\.xclkbuf\.'
 
 build/stress/startup_0.raw: benches/startup.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0
@@ -77,8 +79,9 @@ main: all
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -j5 stress
-	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_CORES); status=$$?; \
-	echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in signoff/shunt_core.toml signoff/weave_shunt.toml; do \
+		signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
+	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Outside CI: the short benches at the crossed corners, and each transient bench at tt with its
 # step limit and with a ten times tighter one. Both keep their logs and tables in build/.

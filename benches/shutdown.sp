@@ -20,7 +20,8 @@ rload vout 0 {event > 1.5 ? 1meg : 180}
 bover vout 0 i={iover * min(1, max(0, (time - 45u) / 1u)) * min(1, max(v(vout), 0) / 0.3)}
 bwalk vout 0 i={walk * ((iin - 2m) * min(1, max(0, (time - 15u) / 5u)) + 1m * max(v(servo), 0)) * min(1, max(v(vout), 0) / 0.3)}
 * 1 mA per volt into 1 nF at 0.2 A/A gives a 5 us servo
-bservo 0 servo i={walk * (time > 30u ? 1 : 0) * 0.2 * (i(vssp) - 0.2m)}
+* the servo stops at 3 V, so it can't wind up once the pass is off
+bservo 0 servo i={walk * (time > 30u ? 1 : 0) * (v(servo) < 3 ? 1 : 0) * 0.2 * (i(vssp) - 0.2m)}
 cservo servo 0 1n
 
 * EN pulse, which replaces the one in common.spice
@@ -39,7 +40,6 @@ xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shun
 .meas tran tripped_end avg v(tripped) from={tstop - 4u} to={tstop}
 .meas tran ishunt_min min i(vssp) from=40u to=70u
 .meas tran pass_en_end avg v(xdut.pass_en) from={tstop - 4u} to={tstop}
-.meas tran trip_us when v(tripped)=0.9 rise=1
 .meas tran rdy_least min v(xdut.rdy) from=20u to={tstop}
 * The pass must be off at the end, and a trip (events 1 and 2) latched, or the peak means nothing.
 * Event 2 must trip through the filter with RDY high throughout, not through a brown-out.

@@ -408,6 +408,24 @@ Power-up runs
    and share benches clock the logic for 16 cycles, through the release of EN, and then hold
    the clock low until their DC window at 36 to 40 us. A dc run takes about 55 s.
 
+Tripped state set by trapezoidal ringing
+   With the repaired comparator and VDDL, ``share`` at tt, -40 C still ended with one module
+   off in samples 1 and 6 of 10 (``signoff sim``, merged cells, extracted core). A rerun of
+   sample 1 from its run folder with the logic's nodes saved showed one copy of the tripped
+   state rising 98 ns after a clock edge, inside blanking, with RDY, EN and both asynchronous
+   inputs steady and VDDL within 5 mV. The step before it was 45 ns, and the node then rang
+   by 30 to 60 mV from one step to the next, the mark of trapezoidal integration on a stiff
+   node. The same deck with ``method=gear``, or with a 20 ns step limit, kept both modules on
+   and gave the same share to five digits. Every bench now runs with ``method=gear``
+   (``[spice] options`` and ``tools/run_deck.py``), and the ten samples at tt, -40 C then all
+   regulate, the worst share 5.30% (sample 10). A run took about 95 s of CPU.
+
+Operating point in place of the power-up
+   A dc run that starts from an operating point with EN low and releases EN at 1 us, with a
+   30 us window, took 29 s of CPU at tt, 12 mA in, 5 mA load, against 18 s for the 40 us
+   power-up run, because the operating point of the whole regulator with its logic is slow to
+   solve. The dc bench keeps its power-up.
+
 Layout of the core
 ------------------
 

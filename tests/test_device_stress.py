@@ -101,3 +101,20 @@ def test_a_missing_pending_list_fails(tmp_path):
     done = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5", "--pending", tmp_path / "absent"],
                           capture_output=True, text=True)
     assert done.returncode == 2
+
+
+def test_skipped_nodes_leave_the_spread(tmp_path):
+    # v(xdut.xlogic.n1) at -2 V would put 6 V between it and v(vin)
+    raw = write_raw(tmp_path / "logic.raw", ["v(vin)", "v(xdut.xlogic.n1)"], [[0, 4.0, -2.0], [1e-6, 3.0, 0.5]])
+    full = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5"], capture_output=True, text=True)
+    assert full.returncode == 1 and "OVER" in full.stdout
+    kept = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5", "--skip", r"\.xlogic\."],
+                          capture_output=True, text=True)
+    assert kept.returncode == 0 and "stress_v = 4.0000 at 0.000 us, between v(vin) and 0" in kept.stdout
+
+
+def test_a_skip_that_leaves_no_node_fails(tmp_path):
+    raw = write_raw(tmp_path / "all.raw", ["v(a)", "v(b)"], [[0, 1.0, 2.0]])
+    done = subprocess.run([sys.executable, ROOT / "tools/device_stress.py", raw, "--limit", "5.5", "--skip", "v"],
+                          capture_output=True, text=True)
+    assert done.returncode == 2 and "leaves no node" in done.stderr

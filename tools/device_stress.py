@@ -60,6 +60,15 @@ def read_raw(path):
     return names, times, [[0.0] + [row[index] for index in voltages] for row in rows]
 
 
+def without(names, times, points, skip):
+    """The same run without the nodes whose names match the regular expression skip."""
+    pattern = re.compile(skip)
+    kept = [index for index, name in enumerate(names) if not pattern.search(name)]
+    if len(kept) < 2:
+        raise RawError(f"--skip {skip!r} leaves no node but ground")
+    return [names[index] for index in kept], times, [[values[index] for index in kept] for values in points]
+
+
 def worst_spread(names, times, points):
     """(spread, time, highest node, lowest node) at the instant where the nodes lie furthest apart."""
     best = None
@@ -87,6 +96,7 @@ def main():
     parser.add_argument("raw", nargs="+", help="ngspice raw files with every node saved")
     parser.add_argument("--limit", type=float, required=True, help="rating in volts")
     parser.add_argument("--pending", help="the pending list, whose rows stress/RUN are known misses")
+    parser.add_argument("--skip", help="regular expression of node names left out, such as the nodes of thin-oxide cells")
     args = parser.parse_args()
     failed = False
     try:
@@ -97,7 +107,10 @@ def main():
     for path in args.raw:
         run = os.path.splitext(os.path.basename(path))[0]
         try:
-            spread, time, high, low = worst_spread(*read_raw(path))
+            run_nodes = read_raw(path)
+            if args.skip:
+                run_nodes = without(*run_nodes, args.skip)
+            spread, time, high, low = worst_spread(*run_nodes)
         except RawError as error:
             print(f"error: {error}", file=sys.stderr)
             return 2
