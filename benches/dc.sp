@@ -18,7 +18,7 @@ rload vout 0 {rload}
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped) v(xdut.xanalog.xldo.oto) v(xdut.xanalog.xldo.tail)
-.tran {200n/stepdiv} 40u uic
+.tran {50n/stepdiv} 40u uic
 
 .meas tran vout avg v(vout) from=36u to=40u
 .meas tran vin_settled avg v(vin) from=36u to=40u

@@ -18,7 +18,7 @@ xa vina vouta vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usa trippeda weave_shu
 xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shunt
 
 .save v(vin) i(vina) i(vinb) v(vouta) v(voutb)
-.tran {200n/stepdiv} 40u uic
+.tran {50n/stepdiv} 40u uic
 
 .meas tran iin_a avg i(vina) from=36u to=40u
 .meas tran iin_b avg i(vinb) from=36u to=40u

@@ -32,7 +32,7 @@ xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shun
 
 .save v(vin) v(vout) v(tripped) v(xdut.pass_en) v(xdut.rdy) v(us) i(vssp)
 .ic v(servo)=0
-.tran {100n/stepdiv} {tstop} uic
+.tran {50n/stepdiv} {tstop} uic
 
 .meas tran vout_before avg v(vout) from=40u to=45u
 .meas tran peak_after max v(vin) from=44u to={tstop}

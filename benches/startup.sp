@@ -13,7 +13,7 @@ rload vout 0 {1.8/max(iload, 1e-7)}
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) v(tripped) v(xdut.rdy) v(xdut.pass_en)
-.tran {200n/stepdiv} 70u uic
+.tran {50n/stepdiv} 70u uic
 
 * settle_us is the last entry into the 2% band, and counts as never when the run ends outside it
 .meas tran vout_end avg v(vout) from=66u to=70u

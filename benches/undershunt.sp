@@ -15,7 +15,7 @@ bload vout 0 i={((iin - 2m) * min(1, max(0, (time - 15u) / 5u)) + 2.5m * min(1, 
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) i(vssp) v(us)
-.tran {100n/stepdiv} 72u uic
+.tran {50n/stepdiv} 72u uic
 
 .meas tran trip_amps find i(vssp) when v(us)=0.7 rise=1 from=30u
 .meas tran trip_ma param='trip_amps * 1e3'

@@ -420,6 +420,16 @@ Tripped state set by trapezoidal ringing
    (``[spice] options`` and ``tools/run_deck.py``), and the ten samples at tt, -40 C then all
    regulate, the worst share 5.30% (sample 10). A run took about 95 s of CPU.
 
+Flip-flops that change state with the clock held low
+   In ``make crossings`` the dc run at ss, -40 C, high resistors and capacitors, 4 mA in and
+   2 mA load latched off: 0.5 us after the last clock edge of the burst, with CLK held low and
+   EN, RDY and US steady, one copy of the tripped state rose within one solver step, and
+   130 ns later the blanking register cleared and a second copy set. The step before the first
+   change was 200 ns, the step limit, so the predictor extrapolated the latches' nodes across
+   a whole quiet stretch. The same deck with a 50 ns or a 20 ns limit regulates at 1.8077 V
+   in both, and took 34 and 39 s of CPU against 31 s. Every bench with the logic clocked now
+   limits its step to 50 ns, and ``make stepcheck`` compares each with a 5 ns limit.
+
 Operating point in place of the power-up
    A dc run that starts from an operating point with EN low and releases EN at 1 us, with a
    30 us window, took 29 s of CPU at tt, 12 mA in, 5 mA load, against 18 s for the 40 us
