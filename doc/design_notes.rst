@@ -208,8 +208,10 @@ Total                27.9        about 70
 
 That predicts a share sigma of 1.97%, more than the spread that ``share`` shows. ``share``
 gives 0.02 to 1.79% over the 10 samples at slow_cold, -40 C and 0.05 to 1.64% over the 8 valid
-samples at tt, -40 C (schematic). In samples 1 and 7 at tt one module latched off during
-blanking (see Open).
+samples at tt, -40 C (schematic, before the shunt cell's new returns were merged). In
+samples 1 and 7 at tt one module latched off during blanking. The cause was a tripped copy set
+by trapezoidal ringing (see Simulation time). With gear integration and the merged cells the
+ten samples at tt, -40 C give 0.25 to 5.30%.
 
 The pass replica now leads. Its fingers run at the pass array's current density, about 4 uA
 a finger at 4 mA load where gm/I is about 10, so their 5.4 mV threshold sigma is a current
@@ -558,38 +560,24 @@ MIM clearance and via pads
 Open
 ----
 
-Latch-off at fast_hot, 4 mA
-   In the full ``signoff run`` of commit 2d459cd the regulator stayed off after power-up at
-   fast_hot with 4 mA in (VOUT 7 mV, the shunt taking the whole input), in the nominal run and
-   in 4 of 8 mismatch samples, and once at 12 mA with 10 mA load. The same point read 1.7685 V
-   before the LDO's loop-balance change. The runs keep no waveforms, and the cause has not
-   been found yet. The rows stand in ``signoff/pending``.
-
-LDO pull-up node below ground
-   SWM now has a defined path (see LDO). ``make stress`` has not been rerun since, so the two
-   shutdown runs stay in ``signoff/pending`` until it is.
-
 LDO margin at 10 mA load
-   ``stab_ldo`` at 10 mA load, 100 pF in and 2.2 nF out now reads 40.8 to 45.9 deg (fast_hot,
-   16 mA, the least), against 50.05 deg in the ``signoff run`` of commit 2d459cd. The same run on
-   the first cut's three cells gives 51.1 deg at fast_hot, 16 mA, 10 mA load. Putting back one
-   replica finger gave 50.6 deg, but at 1:1000 the sense ratio and VIN are wrong, so that run
-   only shows that the loss comes with the ten-finger replica's current in the fold. The fold's
-   bottom units (W=8 L=2 and W=4 L=2), 1 and 3 pF on RG, the replica cascode's width, the
-   first cut's amplifier mirrors, the first cut's OTA tail and the first cut's Cc each left it
-   between 39.8 and 42.6 deg. The cause has not been found.
+   With the ten-finger pass replica the LDO's margin at 10 mA load fell from 50.05 deg (first
+   cut) to 40.8 deg in ``stab_ldo`` at fast_hot, 16 mA, before the shunt cell's new returns and
+   the drawn core were merged. On the merged cells with the extracted core (``signoff sim``
+   after commit 0e26fc2) the least full-load margin is 46.1 deg at fast_hot, 16 mA, 100 pF in
+   and 2.2 nF out, 46.2 deg at slow_cold and 46.7 deg at tt, so the row is met, thinly. The
+   cause of the loss against the first cut has not been found. Trials that did not move it are
+   listed under LDO.
 
-LDO mirror output at fast_hot, no load
+LDO mirror output at the ceiling
    At ff, 105 C, 16 mA in and no load (VIN 4.09 V on a 117 ohm line) the OTA's mirror output
    M4 sits 39 mV inside triode, and VOUT reads 1.826 V there (``benches/blocks/ldo.sp`` on
    the ff models). A 400 um follower brought it to 11 mV of headroom but cost 6 deg of LDO
-   margin at ss, -40 C, 10 mA load, and a wider input pair and mirror cost more. It stays
-   open.
+   margin at ss, -40 C, 10 mA load. The same ceiling takes VOUT to 1.856 V at the fs crossing
+   with 16 mA in (``doc/crossings.rst``), which stands in ``signoff/pending``.
 
-Share samples latched off
-   In ``share`` at tt, -40 C, samples 1 and 7 of 10 end with module A off (VOUT about 4 mV).
-   A rerun of sample 1 with more nodes saved, on an earlier build with twice the LDO's mirror
-   balance capacitor (samples 1 and 3 latched off there), shows A's tripped state set at about 13.7 us, inside blanking, with
-   US low and RDY high at every saved point, and both PASS_EN falling together for about
-   1 us. This looks like the one-step logic upset of the first review and not like an
-   under-shunt event. The two samples' err_pct is not a share figure.
+Current share stretch
+   The ten samples of ``share`` at tt, -40 C give 0.25 to 5.30% (``signoff sim`` with
+   ``method=gear``, merged cells, extracted core), within the 8% row and over the 4% stretch in
+   sample 10. The block mismatch run puts most of the spread in the pass replica (18.9 mV of
+   27.9 mV), and twenty fingers would cost about 100 uA at 10 mA load.

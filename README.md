@@ -66,9 +66,9 @@ fixed-seed mismatch samples that each row asks for. Rows missed or not measured 
 
 | Port | Direction | Function |
 |---|---|---|
-| VIN | power in | current-fed input, 2.45 to 4.05 V over corners |
+| VIN | power in | current-fed input, 2.49 to 4.06 V over the sign-off corners at 4 to 16 mA |
 | VOUT | power out | 1.8 V, 0 to 10 mA |
-| VSS | ground | bias, amplifiers, sense and logic return |
+| VSS | ground | bias, amplifiers, sense, replica and logic return |
 | VSSP | ground | shunt device return, joined to VSS outside the macro |
 | VREF | in | 1.2 V reference |
 | VOFS | in | 2.2 V offset reference, shared by paralleled modules |
@@ -88,9 +88,12 @@ that everything that failed is listed in `signoff/pending`.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the xschem leaf cells, synthesises the logic to sky130_fd_sc_hd and writes it as SPICE, into `build/` |
+| `make` | netlists the xschem leaf cells, synthesises the logic to sky130_fd_sc_hd and writes it as SPICE, and draws the shunt core, into `build/` |
+| `make layout` | runs the Magic script `layout/shunt_core.tcl` into `build/layout/shunt_core.gds`, and writes the core's schematic as one netlist for LVS |
 | `make main` | the main job: the dc and startup benches at the typical corner, printing VOUT, VIN and the settle time |
-| `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check, `signoff run`, and the pending list |
+| `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check, `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml`, and the pending list |
+| `make crossings` | outside CI: the short benches at six crossed corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
+| `make stepcheck` | outside CI: each transient bench at tt with its step limit and with a ten times tighter one |
 
 `.ci/run` installs the Debian packages that the tests use and then calls `make test`.
 
@@ -99,10 +102,12 @@ that everything that failed is listed in `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf schematics: bias, ldo, shunt_amp, sense, shunt, undershunt |
-| `spice/` | the levels above them: weave_shunt_analog and weave_shunt |
+| `spice/` | the levels above them: shunt_core (the drawn core), weave_shunt_analog and weave_shunt |
+| `layout/` | the Magic script that draws shunt_core with the kit's device generators |
 | `rtl/` | undershunt_filter in SystemVerilog and its synthesis script |
-| `benches/` | the ngspice decks that signoff runs, and `benches/blocks/` with one bench for each leaf |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tools/` | the logic netlister, the deck runner and the device-voltage check |
-| `tests/` | the project's own tests, with their inputs in `tests/cases/` |
-| `doc/` | the design review and the design notes |
+| `benches/` | the ngspice decks that signoff runs, and `benches/blocks/` with one bench for each leaf and the share mismatch run |
+| `signoff/` | the two configurations (the regulator, kind models, and the drawn core, kind analog), the locked limits and the pending list |
+| `crossings/` | the configuration of the crossed corners, which CI does not run |
+| `tools/` | the logic netlister, the deck runner, the device-voltage check, the share mismatch script and the layout picture |
+| `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | the design review, the design notes, the crossed corners and the layout picture |
