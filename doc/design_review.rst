@@ -229,14 +229,19 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
    * - M4
      - The LDO's gate pull-up had a middle node with no DC path (13.5 V in make stress).
      - moderate
-     - SWM_FIX
-     - ``make stress`` (shutdown events 0, 1 and 2 at tt).
+     - A small PMOS diode from VIN gives SWM its DC path. The largest spread is now 4.81 V
+       (shutdown at tt, the logic's thin-oxide cells left out of the bound).
+     - ``make stress`` (start-up, load step, shutdown events 0, 1 and 2 at tt).
    * - M5
      - Headroom: the LDO tail at slow_cold and 2.48 V, its mirror output at fast_hot and
        4.05 V, the amplifier's M14 and M16 at slow_cold.
      - moderate
-     - HEADROOM_FIX
-     - ``dc`` prints ota_floor_mv and ota_ceiling_mv; the block benches print the rest.
+     - The LDO tail is a wider device fed from its own diode (114 mV at ss, -40 C, VIN
+       2.47 V), and the amplifier's mirrors run at low gm/I (M14 and M16 74 mV there). The
+       LDO mirror output at ff, 105 C, 16 mA and no load stays 39 mV inside triode, which is
+       open and listed with the fs crossing.
+     - ``dc`` prints ota_floor_mv and ota_ceiling_mv; ``benches/blocks/ldo.sp`` and
+       ``benches/blocks/shunt_amp.sp`` print the rest; ``make crossings``.
    * - M6
      - Wire loads were missing on NP, NN, NG2 and VNC, and VSSP had no wire resistance.
      - moderate
