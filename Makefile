@@ -93,12 +93,14 @@ crossings: all
 	signoff sim crossings/crossings.toml us_margin bias --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(SIGNOFF_CORES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
 
-TRANSIENTS := dc loadstep startup share undershunt bias shutdown
+TRANSIENTS := dc loadstep startup undershunt bias shutdown
 stepcheck: all
 	@mkdir -p build/stepcheck
 	for divider in 1 10; do \
-		signoff sim signoff/weave_shunt.toml $(TRANSIENTS) --corner tt --samples 1 --at iin=0.012 --at stepdiv=$$divider \
+		signoff sim signoff/weave_shunt.toml $(TRANSIENTS) --corner tt --samples 0 --at iin=0.012 --at stepdiv=$$divider \
 			-j $(SIGNOFF_CORES) --out build/stepcheck/div$$divider 2>&1 | tee build/stepcheck/div$$divider.txt; \
+		signoff sim signoff/weave_shunt.toml share --corner tt --samples 2 --at stepdiv=$$divider \
+			-j $(SIGNOFF_CORES) --out build/stepcheck/share$$divider 2>&1 | tee build/stepcheck/share$$divider.txt; \
 	done
 
 benches/clock_burst.spice: tools/clock_pwl.py
