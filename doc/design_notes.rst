@@ -432,6 +432,18 @@ Flip-flops that change state with the clock held low
    in both, and took 34 and 39 s of CPU against 31 s. Every bench with the logic clocked now
    limits its step to 50 ns, and ``make stepcheck`` compares each with a 5 ns limit.
 
+Tripped copies set in both modules at once
+   With gear integration and the 50 ns step, ``share`` at tt, -40 C, sample 6 still ended with
+   both modules off in the ``signoff run`` of commit 92ec417. A rerun from its run folder with
+   the logic's nodes saved shows two copies of the tripped state in module A and one in module
+   B setting in the same solver step at 14.16 us, with RDY at 1.46 V, VIN at 3.02 V, EN high and
+   no clock edge. Two separate circuits changing state in one step is no circuit event. The
+   kit's cell netlists give the logic's inner nodes no junctions, so a node between two off
+   transistors has no path at all. With ``rshunt=1e9`` (1 Gohm from every node to ground, at
+   most 5 nA on any node here) the same deck kept both modules on (1.812 and 1.809 V), and
+   every bench now runs with it. ``trtol=1`` was also tried and had not finished when this was
+   written, at more than twice the CPU time.
+
 Operating point in place of the power-up
    A dc run that starts from an operating point with EN low and releases EN at 1 us, with a
    30 us window, took 29 s of CPU at tt, 12 mA in, 5 mA load, against 18 s for the 40 us

@@ -28,7 +28,7 @@ def runnable(deck, params, raw, temp=27):
             continue
         body.append(line)
     cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", f".temp {temp}", ".option klu method=gear", ".param vdd=1.8"]
+    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", f".temp {temp}", ".option klu method=gear rshunt=1e9", ".param vdd=1.8"]
     # .meas runs only without -r, so the raw file is written from a control section, and quit
     # stops batch mode from running the analysis a second time
     control = [".control", "run", f"write {raw}", "quit", ".endc"]
