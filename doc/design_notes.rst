@@ -441,8 +441,8 @@ Tripped copies set in both modules at once
    kit's cell netlists give the logic's inner nodes no junctions, so a node between two off
    transistors has no path at all. With ``rshunt=1e9`` (1 Gohm from every node to ground, at
    most 5 nA on any node here) the same deck kept both modules on (1.812 and 1.809 V), and
-   every bench now runs with it. ``trtol=1`` was also tried and had not finished when this was
-   written, at more than twice the CPU time.
+   every bench now runs with it. ``trtol=1`` in place of it kept both on too, but took 141 s
+   of CPU against 78 s.
 
 Operating point in place of the power-up
    A dc run that starts from an operating point with EN low and releases EN at 1 us, with a
