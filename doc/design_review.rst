@@ -136,10 +136,13 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - fast_hot dc run: a comparator edge and a 200 mV VDDL dip fall in one solver step and
        the tripped state sets with no clock edge.
      - serious
-     - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower. Every transient bench was
-       rerun once with a ten times tighter step limit.
-     - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck``, with both
-       figures recorded in ``doc/design_notes.rst``.
+     - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower, and moves by at most 11 mV.
+       Flip-flops still changed state with no cause in long runs, so every bench integrates
+       with gear, limits its step to 50 ns where the logic is clocked, and puts 1 Gohm from
+       every node to ground (design notes, Simulation time).
+     - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck`` reruns each
+       transient bench at tt with a ten times tighter step, both figures in
+       ``doc/design_notes.rst``.
    * - DR13
      - tt, -40 C, two modules on 20 mA: 11.2% in sample 9 of 10. The sense path's mismatch
        is about twice the plan's estimate.
