@@ -27,15 +27,30 @@ def run(folder, process, temp, seed):
     (folder / "run.sp").write_text(text)
     with open(folder / "run.log", "w") as log:
         subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    log = (folder / "run.log").read_text(errors="replace")
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
+    try:
+        return figures((folder / "run.log").read_text(errors="replace"))
+    except RuntimeError as error:
+        raise RuntimeError(f"seed {seed}: {error}, see {folder / 'run.log'}")
+
+
+def figures(log):
+    """Each contributor's VIN offset and the total, as printed by the deck."""
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log))
     values = {}
     for name in CONTRIBUTORS + ["d_total_mv"]:
         try:
-            values[name] = float(figures[name])
+            values[name] = float(printed[name])
         except (KeyError, ValueError):
-            raise RuntimeError(f"seed {seed}: no value for {name}, see {folder / 'run.log'}")
+            raise RuntimeError(f"no value for {name}")
     return values
+
+
+def summary(results):
+    """Sigma of each contributor over the seeds, and the share sigma of two modules in percent."""
+    sigmas = {name: statistics.stdev(values[name] for values in results) for name in CONTRIBUTORS + ["d_total_mv"]}
+    # two modules on one line: each takes 10 mA plus (d2 - d1) / 200 ohm
+    share = sigmas["d_total_mv"] * 2 ** 0.5 / 2000 * 100
+    return sigmas, share
 
 
 def main():
@@ -60,12 +75,10 @@ def main():
 
     for seed, values in zip(seeds, results):
         print(f"seed {seed}: " + " ".join(f"{name}={values[name]:.2f}" for name in CONTRIBUTORS + ["d_total_mv"]))
-    for name in CONTRIBUTORS + ["d_total_mv"]:
-        sigma = statistics.stdev(values[name] for values in results)
+    sigmas, share = summary(results)
+    for name, sigma in sigmas.items():
         print(f"sigma_{name} = {sigma:.3f}")
-    # two modules on one line: each takes 10 mA plus (d2 - d1) / 200 ohm
-    total = statistics.stdev(values["d_total_mv"] for values in results)
-    print(f"share_sigma_pct = {total * 2 ** 0.5 / 2000 * 100:.3f}")
+    print(f"share_sigma_pct = {share:.3f}")
     return 0
 
 

@@ -50,7 +50,7 @@ vsg sgh 0 1.3
 vrs rsh 0 2.2
 vssph vssph 0 0
 rusrh vinh usrh 100k
-xshunt vinh vssph vofsh sgh rsh usrh shunt
+xshunt vinh 0 vssph vofsh sgh rsh usrh shunt
 
 .control
 set num_threads=1

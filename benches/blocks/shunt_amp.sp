@@ -7,7 +7,7 @@ shunt_amp block testbench
 * Shunt and sense as in shunt_core, with RS on X
 * The under-shunt replica drain is fed through a resistor.
 .subckt plant vin sg x vofs rp
-Xshunt vin vssp vofs sg x usr shunt
+Xshunt vin 0 vssp vofs sg x usr shunt
 Vsp vssp 0 0
 Rusr vin usr 100k
 Xsense vin 0 x rp sense
