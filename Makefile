@@ -14,11 +14,12 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_SCHEMATIC := build/core/shunt_core.spice
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF_CORES ?= 8
 STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/loadstep.raw \
 	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw build/stress/shutdown_persist.raw
 
-.PHONY: all netlists models logic layout main test stress crossings stepcheck clean
+.PHONY: all netlists models logic layout layout-png main test stress crossings stepcheck clean
 all: netlists models logic benches/clock_burst.spice layout
 
 netlists: $(NETLISTS)
@@ -39,6 +40,10 @@ build/layout/shunt_core.gds: layout/shunt_core.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< >$(@D)/shunt_core.log 2>&1 </dev/null
 	@test -s $@ || { echo "magic wrote no GDS: see $(@D)/shunt_core.log"; exit 1; }
+
+# the committed picture of the core, redrawn on demand
+layout-png: build/layout/shunt_core.gds
+	$(PYTHON_EXE) tools/layout_png.py $< doc/shunt_core_layout.png
 
 # signoff reads the cell's schematic as one file, so the includes are inlined
 $(CORE_SCHEMATIC): spice/shunt_core.spice build/xschem/shunt_amp.spice build/xschem/sense.spice
