@@ -442,7 +442,11 @@ Tripped copies set in both modules at once
    transistors has no path at all. With ``rshunt=1e9`` (1 Gohm from every node to ground, at
    most 5 nA on any node here) the same deck kept both modules on (1.812 and 1.809 V), and
    every bench now runs with it. ``trtol=1`` in place of it kept both on too, but took 141 s
-   of CPU against 78 s.
+   of CPU against 78 s. This did not cure the upsets. In the next ``signoff run`` (commit
+   5505eab) sample 6 regulated and sample 9 at tt, -40 C ended with module A off, so one sample
+   of ten still fails and ``share`` stands in ``signoff/pending``. The failing sample moves with
+   the solver settings, which points at the solver and not at the circuit, but the cause is not
+   found yet.
 
 Operating point in place of the power-up
    A dc run that starts from an operating point with EN low and releases EN at 1 us, with a
