@@ -444,7 +444,9 @@ Tripped copies set in both modules at once
    every bench now runs with it. ``trtol=1`` in place of it kept both on too, but took 141 s
    of CPU against 78 s. This did not cure the upsets. In the next ``signoff run`` (commit
    5505eab) sample 6 regulated and sample 9 at tt, -40 C ended with module A off, so one sample
-   of ten still fails and ``share`` stands in ``signoff/pending``. The failing sample moves with
+   of ten still fails and ``share`` stands in ``signoff/pending``. A rerun of sample 9 from its
+   run folder shows two of A's copies setting at 14.445 us within a 0.6 ns step that followed a
+   35 ns one, with CLK low, EN high, US low, RDY at 1.438 V and VIN at 3.06 V. The failing sample moves with
    the solver settings, which points at the solver and not at the circuit, but the cause is not
    found yet.
 
