@@ -475,8 +475,8 @@ Step convergence
    shutdown, event 2           peak 3.878 V, tripped        peak 3.883 V, tripped
    ==========================  ===========================  ===========================
 
-   Every figure agrees within its row's resolution. The largest moves are the input peaks of
-   the fast events (32 mV on the 1 us bias ramp, 25 mV at the brown-out), far inside 5.5 V.
+   The two runs agree within 0.3% on every judged figure but the input peaks of the fast
+   events (32 mV on the 1 us bias ramp, 25 mV at the brown-out), which stay far inside 5.5 V.
    ``share`` ran its two samples with its own step only (0.39 and 2.31%), and its ten times
    tighter run was not made in this session.
 
