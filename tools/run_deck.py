@@ -7,8 +7,19 @@ import pathlib
 import re
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff/weave_shunt.toml"
+
+
+def solver_options(config=CONFIG):
+    """The simulator options that signoff gives every bench, so that these runs solve alike."""
+    with open(config, "rb") as file:
+        options = tomllib.load(file).get("spice", {}).get("options")
+    if not options:
+        raise SystemExit(f"{config}: no [spice] options")
+    return options
 
 
 def runnable(deck, params, raw, temp=27):
@@ -28,7 +39,7 @@ def runnable(deck, params, raw, temp=27):
             continue
         body.append(line)
     cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", f".temp {temp}", ".option klu method=gear rshunt=1e9", ".param vdd=1.8"]
+    header = [lines[0], f".include {ROOT / 'build/models/tt.spice'}", f".include {cells}", f".temp {temp}", f".option {solver_options()}", ".param vdd=1.8"]
     # .meas runs only without -r, so the raw file is written from a control section, and quit
     # stops batch mode from running the analysis a second time
     control = [".control", "run", f"write {raw}", "quit", ".endc"]
