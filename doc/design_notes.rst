@@ -447,8 +447,18 @@ Tripped copies set in both modules at once
    of ten still fails and ``share`` stands in ``signoff/pending``. A rerun of sample 9 from its
    run folder shows two of A's copies setting at 14.445 us within a 0.6 ns step that followed a
    35 ns one, with CLK low, EN high, US low, RDY at 1.438 V and VIN at 3.06 V. The failing sample moves with
-   the solver settings, which points at the solver and not at the circuit, but the cause is not
-   found yet.
+   the solver settings, which points at the solver and not at the circuit.
+
+Charge tolerance above the latches' charge
+   ngspice weighs each charge in its truncation-error test against the larger of the charge
+   itself and ``chgtol``, 10 fC by default. A storage node of the kit's flip-flops holds 1 to
+   4 fC, so the test was several times looser on the latches than on any other node, and a
+   step that carried a latch across to its other state could still be accepted. That fits all
+   four upsets above, each of which a tighter step or trtol also cured. With ``chgtol=1e-15``
+   the rerun of sample 9 kept both modules on (1.8097 and 1.8092 V) in 127 s of CPU against
+   100 s, and ``chgtol=1e-16`` gave the same figures in 172 s. Every bench now runs with
+   ``chgtol=1e-15``. The twenty samples of ``share`` at tt and slow_cold, -40 C, then all
+   regulate, from 0.08 to 5.91% (``signoff sim`` of the ``share`` row, extracted core).
 
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
@@ -633,7 +643,7 @@ LDO mirror output at the ceiling
    with 16 mA in (``doc/crossings.rst``), which stands in ``signoff/pending``.
 
 Current share stretch
-   The ten samples of ``share`` at tt, -40 C give 0.25 to 5.30% (``signoff sim`` with
-   ``method=gear``, merged cells, extracted core), within the 8% row and over the 4% stretch in
-   sample 10. The block mismatch run puts most of the spread in the pass replica (18.9 mV of
+   The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.08 to 5.91% (``signoff
+   sim`` with ``chgtol=1e-15``, extracted core), within the 8% row and over the 4% stretch in
+   sample 10 of each corner (5.30 and 5.91%). The block mismatch run puts most of the spread in the pass replica (18.9 mV of
    27.9 mV), and twenty fingers would cost about 100 uA at 10 mA load.
