@@ -451,14 +451,20 @@ Tripped copies set in both modules at once
 
 Charge tolerance above the latches' charge
    ngspice weighs each charge in its truncation-error test against the larger of the charge
-   itself and ``chgtol``, 10 fC by default. A storage node of the kit's flip-flops holds 1 to
-   4 fC, so the test was several times looser on the latches than on any other node, and a
-   step that carried a latch across to its other state could still be accepted. That fits all
-   four upsets above, each of which a tighter step or trtol also cured. With ``chgtol=1e-15``
-   the rerun of sample 9 kept both modules on (1.8097 and 1.8092 V) in 127 s of CPU against
-   100 s, and ``chgtol=1e-16`` gave the same figures in 172 s. Every bench now runs with
-   ``chgtol=1e-15``. The twenty samples of ``share`` at tt and slow_cold, -40 C, then all
-   regulate, from 0.08 to 5.91% (``signoff sim`` of the ``share`` row, extracted core).
+   itself and ``chgtol``, 10 fC by default, and we estimate that a storage node of the kit's flip-flops holds 1
+   to 4 fC (a few fF at 1.4 V). With ``chgtol=1e-15`` the rerun of sample 9 kept both modules on (1.8097 and
+   1.8092 V) in 127 s of CPU against 100 s, ``chgtol=1e-16`` gave the same figures in 172 s,
+   and ``chgtol=3e-15`` switched both modules off. With every node saved, the failing step is
+   a 0.64 ns one right after a rejected 35 to 40 ns attempt, and in it the whole logic of
+   module A takes a new state at once (enable_meta, the counter, two tripped copies, PASS_EN)
+   with VDDL at 1.433 V, so the solver settles the logic to another of its stable states
+   rather than any one latch being upset. A run with ``itl4=40`` took exactly the same steps,
+   so no Newton iteration had failed. Every bench now runs with ``chgtol=1e-15``, and the
+   twenty samples of ``share`` at tt and slow_cold, -40 C, then all regulate, from 0.08 to
+   5.91% (``signoff sim`` of the ``share`` row, extracted core). The dc bench costs 43 s of
+   CPU with it against 27 s. We take the upsets to be numerical, because every tighter
+   setting of the solver removed them, but the mechanism is not proven, and a tolerance of
+   3 fC shows that the margin is small.
 
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
@@ -487,8 +493,10 @@ Step convergence
 
    The two runs agree within 0.3% on every judged figure but the input peaks of the fast
    events (32 mV on the 1 us bias ramp, 25 mV at the brown-out), which stay far inside 5.5 V.
-   ``share`` ran its two samples with its own step only (0.39 and 2.31%), and its ten times
-   tighter run was not made in this session.
+   ``share`` ran later, with ``chgtol=1e-15``, on samples 1 and 2 at tt, -40 C: 2.31321 and
+   0.389232% with its own step against 2.31320 and 0.389232% with the tighter one, and both
+   outputs equal to the microvolt. The tighter share runs took about 220 s each against
+   115 s. The other benches above were not rerun after the tolerance changed.
 
 Device-voltage bound swamped by the logic
    After the SWM repair, ``make stress`` still read 5.3 to 6.6 V, between SWM and inner nodes
