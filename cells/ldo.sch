@@ -27,13 +27,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VREF}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=TAIL}
 T {input pair, matched to M1} 440 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M3 L=2 W=140 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 0 0 0 {name=M3 L=1.2 W=200 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=MIR}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=MIR}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VIN}
-T {mirror load, wide for a high ceiling} 840 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M4 L=2 W=140 nf=14 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+T {mirror load, L=1.2 for a Vdsat near 0.11 V at the ceiling, small gate area for the mirror pole} 840 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M4 L=1.2 W=200 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=MIR}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=OTO}
@@ -45,11 +45,11 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
 T {tail, 80 uA at 16 times MTD, wide for headroom at slow_cold} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 lab=OTO}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 lab=LAG}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VSS}
-T {lag resistor, 15k sets the mid-band gain} 2040 40 0 0 0.2 0.2 {}
+T {lag resistor, 13k sets the mid-band gain and the OTO pole that MF loads} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CZ1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l24 lab=LAG}
 C {lab_pin.sym} 2400 30 0 1 {name=l25 lab=VIN}
@@ -171,12 +171,12 @@ C {lab_pin.sym} 1600 1530 0 1 {name=l101 lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CZ40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 1 {name=l102 lab=LAG}
 C {lab_pin.sym} 2000 1530 0 1 {name=l103 lab=VIN}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1500 0 0 {name=MF L=0.5 W=200 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1500 0 0 {name=MF L=0.5 W=500 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l104 lab=VIN}
 C {lab_pin.sym} 2380 1500 0 0 {name=l105 lab=OTO}
 C {lab_pin.sym} 2420 1530 0 1 {name=l106 lab=PG}
 C {lab_pin.sym} 2420 1500 0 1 {name=l107 lab=PG}
-T {gate follower, 200 um for a low VGS at the ceiling, isolated p-well} 2440 1540 0 0 0.2 0.2 {}
+T {gate follower, 500 um for a low VGS at the ceiling at fs, isolated p-well} 2440 1540 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 1500 0 0 {name=MSB L=4 W=0.5 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2820 1470 0 1 {name=l108 lab=SKB}
 C {lab_pin.sym} 2780 1500 0 0 {name=l109 lab=NB}
@@ -195,13 +195,13 @@ C {lab_pin.sym} 380 1800 0 0 {name=l117 lab=PG}
 C {lab_pin.sym} 420 1830 0 1 {name=l118 lab=SNK}
 C {lab_pin.sym} 420 1800 0 1 {name=l119 lab=VIN}
 T {sink replica, 1:1000} 440 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MRD L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MRD L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l120 lab=SNK}
 C {lab_pin.sym} 780 1800 0 0 {name=l121 lab=SNK}
 C {lab_pin.sym} 820 1830 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 820 1800 0 1 {name=l123 lab=VSS}
-T {sink replica diode} 840 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MSP L=1 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {sink replica diode, L=2 so the sinks keep their ratio at high VIN} 840 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MSP L=2 W=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l124 lab=PG}
 C {lab_pin.sym} 1180 1800 0 0 {name=l125 lab=SNK}
 C {lab_pin.sym} 1220 1830 0 1 {name=l126 lab=VSS}
@@ -245,12 +245,12 @@ C {lab_pin.sym} 780 2100 0 0 {name=l149 lab=VCG}
 C {lab_pin.sym} 820 2130 0 1 {name=l150 lab=VCG}
 C {lab_pin.sym} 820 2100 0 1 {name=l151 lab=VOUT}
 T {cascode bias diode, matched to MCS} 840 2140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MCB L=1 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 2100 0 0 {name=MCB L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 1 {name=l152 lab=VCG}
 C {lab_pin.sym} 1180 2100 0 0 {name=l153 lab=SNK}
 C {lab_pin.sym} 1220 2130 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 1 {name=l155 lab=VSS}
-T {diode current equals replica current} 1240 2140 0 0 0.2 0.2 {}
+T {diode current equals replica current, matched to MRD} 1240 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2100 0 0 {name=ML L=2 W=35 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 1 {name=l156 lab=VOUT}
 C {lab_pin.sym} 1580 2100 0 0 {name=l157 lab=NB}
@@ -414,7 +414,7 @@ C {capa.sym} 1200 3300 0 0 {name=Cw_FB m=1 value=10f footprint=1206 device="cera
 C {lab_pin.sym} 1200 3270 0 1 {name=l255 lab=FB}
 C {lab_pin.sym} 1200 3330 0 1 {name=l256 lab=VSS}
 T {wire load estimate} 1240 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MSP2 L=1 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MSP2 L=2 W=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 3270 0 1 {name=l257 lab=PG}
 C {lab_pin.sym} 1580 3300 0 0 {name=l258 lab=SNK}
 C {lab_pin.sym} 1620 3330 0 1 {name=l259 lab=VSS}

@@ -13,8 +13,8 @@ ss_cold             ss       -40 C   typical             slow and cold, 16 mA
 ff_hot              ff       105 C   typical             fast and hot, 4 mA
 ss_cold_rc_high     ss       -40 C   high                passives against transistors
 ff_hot_rc_low       ff       105 C   low                 passives against transistors
-sf                  sf       27 C    typical             NMOS slow, PMOS fast
-fs                  fs       27 C    typical             NMOS fast, PMOS slow
+sf                  sf       27 C    typical             NMOS fast, PMOS slow
+fs                  fs       27 C    typical             NMOS slow, PMOS fast
 ==================  =======  ======  ==================  ============================
 
 Every figure below is from ``make crossings`` on commit 9ac14ad (``signoff sim``, the core
@@ -50,9 +50,28 @@ regulates at 1.8077 V. The benches now use 50 ns (see the design notes, Simulati
 The line column is VIN against 2.2 V + 100 ohm x Iin. Its row holds at tt only, since the line
 is untrimmed, and R3's spread shows here: -5.68% with low resistors at 16 mA.
 
-fs at 16 mA misses the output row: VOUT is 1.856 V against 1.836 V. The OTA output sits 81 mV
-under VIN (120 mV at 4 mA), its mirror output is in triode, and the LDO loses its DC gain. This
-case stands in ``signoff/pending`` as ``crossing_fs_16ma``.
+Note that for the kit's 5 V devices the fs models give the slower NMOS and the faster PMOS,
+and sf the reverse, as the follower's VGS and the pass device's VSG show.
+
+fs at 16 mA missed the output row: VOUT was 1.856 V against 1.836 V. The OTA output sat 81 mV
+under VIN (120 mV at 4 mA), its mirror output was in triode, and the LDO lost its DC gain. The
+ceiling fix in the design notes (LDO, Mirror output at the ceiling) mends it. ``signoff sim``
+dc at fs, 16 mA in and 2 mA load now gives VOUT 1.8196 V (1.813 to 1.8232 V over the 8
+mismatch samples) with the OTA output 136 mV under VIN, and at ff_hot 1.8115 V. With no load
+fs still misses the row, which stands in ``signoff/pending`` as ``crossing_fs_no_load`` (see
+the design notes, Open). The same dc at 16 mA and 2 mA load at the other crossings gives
+these nominal figures after the fix:
+
+=================  ==========  ==========  ====================
+Corner             VOUT (V)    Before (V)  VIN - OTO (mV)
+=================  ==========  ==========  ====================
+ss_cold            1.8107      1.8085      363
+ss_cold_rc_high    1.8106      1.8084      357
+ff_hot_rc_low      1.8123      1.8104      348
+sf                 1.8081      1.8059      573
+=================  ==========  ==========  ====================
+
+The other rows of these tables were not rerun after the fix.
 
 Loop margins
 ------------

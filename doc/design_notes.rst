@@ -144,6 +144,71 @@ Tail headroom at slow_cold
    density. The block bench gives 114 mV at ss, -40 C, VIN 2.47 V, for 5 uA more quiescent
    current. Its least loop margin there fell from 49.6 to 46.3 deg (2.2 nF, 10 mA).
 
+Mirror output at the ceiling
+   The OTA output sits one follower VGS above the pass gate, so its distance under VIN is
+   Vsg(MP) - Vgs(MF). For this kit's 5 V devices the fs models give the slower NMOS and the
+   faster PMOS, and there the distance was 79 mV at 16 mA in and 2 mA load, under M4's Vdsat
+   of 0.16 V. M4 went into triode, the OTA lost its gain and VOUT read 1.860 V in the block
+   testbench. At ff, 105 C, 16 mA and no load M4 sat 45 mV inside triode (VOUT 1.828 V).
+
+   A wider follower alone costs full-load margin, because its gate-drain capacitance loads
+   OTO, whose pole sits near the crossover (50 fF more at OTO costs 3 deg at ss, -40 C, 10 mA).
+   The fix takes the headroom from four places and pays for the capacitance with the lag
+   resistor:
+
+   - M3 and M4 at W=200 L=1.2, a Vdsat of 0.11 V at fs against 0.16 V, with less gate area
+     at MIR than before;
+   - MF at 500 um, about 40 mV less VGS at light load;
+   - MRD, MCB, MSP and MSP2 at L=2, so the tracking sink keeps nearer its tenfold ratio at
+     high VIN (32 uA in the follower at fs, 16 mA, 2 mA load, against 37 uA);
+   - RZ at 13 kohm, which lowers the crossover by about 10% and moves the OTO pole up.
+
+   The quiescent current did not rise (iq 302 against 304 uA at tt, 12 mA, 10 mA load).
+
+   ======================================  ===============  ===============
+   Block testbench, 16 mA in               Before           After
+   ======================================  ===============  ===============
+   fs, 2 mA: VIN - OTO, M4 Vdsat           79, 176 mV       134, 113 mV
+   fs, 2 mA: VOUT                          1.8603 V         1.8195 V
+   ff, 105 C, no load: VIN - OTO, Vdsat    159, 204 mV      229, 140 mV
+   ff, 105 C, no load: VOUT                1.8278 V         1.8156 V
+   Least margin, ss, -40 C (10 mA)         46.6 deg         47.4 deg
+   Least margin, ff, 105 C (4.7 nF, 0 mA)  55.2 deg         51.0 deg
+   Load step, ff, 105 C                    32.8 mV          34.9 mV
+   Output resistance, ff, 105 C            0.70 ohm         0.72 ohm
+   ======================================  ===============  ===============
+
+   On the whole regulator (``signoff sim``, stab_ldo and stab_shunt at tt, slow_cold and
+   fast_hot, dc of ``crossings/crossings.toml`` at fs and ff_hot with 16 mA in and 2 mA
+   load, loadstep at fast_hot) the figures are these:
+
+   ==================================  ================  ================
+   Figure                              Before            After
+   ==================================  ================  ================
+   pm_ldo, least                       53.5 deg          48.0 deg
+   pm_ldo_full_load, least             46.2 deg          47.5 deg
+   pm_shunt, least                     51.0 deg          51.1 deg
+   VOUT, fs, 16 mA, 2 mA load          1.8559 V          1.8196 V
+   VIN - OTO there                     81 mV             136 mV
+   VOUT, ff_hot, 16 mA, 2 mA load      1.8094 V          1.8115 V
+   Load step, fast_hot                 41.1 mV           45.0 mV
+   ==================================  ================  ================
+
+   The least pm_ldo is now at fast_hot, 4 mA in, no load (tt 54.6, slow_cold 56.7). The lower
+   RZ moves the lag zero up towards the no-load crossover with 4.7 nF (2 deg of the loss in the
+   block testbench), and M4 now has headroom there, so the OTA keeps its gain (DC loop gain
+   1760 against 313 at ff, 105 C, 12 mA, no load). The full-load margins are 48.5,
+   47.5 and 49.0 deg at tt, slow_cold and fast_hot. The lower crossover costs the load step
+   4 mV, so that row keeps 5 mV to its limit. The other crossings' dc at 16 mA and 2 mA load
+   stays within 1.808 to 1.813 V (see Crossed corners). Startup, share, undershunt, shutdown
+   and the stab benches at the crossings were not rerun.
+
+   Three trials fell short. M3 and M4 at W=280 L=1 gave a Vdsat of 0.09 V but twice the
+   output resistance (1.11 ohm at ff, 105 C) and 7 mV more systematic offset at tt. M3 and M4
+   at W=280 L=1.5 cost 3 deg at ss, -40 C, 10 mA, from the mirror pole. A 400 um follower
+   with the mirror at W=210 L=1.5 and RZ at 13 kohm left VOUT at 1.822 V at fs, 16 mA, 2 mA
+   load, with M4 7 mV inside triode.
+
 Two loops at 100 pF
 -------------------
 
@@ -623,14 +688,21 @@ LDO margin at 10 mA load
    after commit 0e26fc2) the least full-load margin is 46.1 deg at fast_hot, 16 mA, 100 pF in
    and 2.2 nF out, 46.2 deg at slow_cold and 46.7 deg at tt, so the row is met, thinly. The
    cause of the loss against the first cut has not been found. Trials that did not move it are
-   listed under LDO.
+   listed under LDO. After the ceiling fix (see LDO) the least full-load margin is 47.5 deg at
+   slow_cold.
 
-LDO mirror output at the ceiling
-   At ff, 105 C, 16 mA in and no load (VIN 4.09 V on a 117 ohm line) the OTA's mirror output
-   M4 sits 39 mV inside triode, and VOUT reads 1.826 V there (``benches/blocks/ldo.sp`` on
-   the ff models). A 400 um follower brought it to 11 mV of headroom but cost 6 deg of LDO
-   margin at ss, -40 C, 10 mA load. The same ceiling takes VOUT to 1.856 V at the fs crossing
-   with 16 mA in (``doc/crossings.rst``), which stands in ``signoff/pending``.
+LDO at fs with no load
+   The ceiling fix (see LDO) mends fs with 2 mA of load, but with no load the OTA output still
+   reaches VIN. The block testbench gives VOUT 1.935 V at fs, 16 mA in (3.785 V before the fix),
+   and ``signoff sim`` dc of ``crossings/crossings.toml`` at fs, 16 mA, no load gave 3.251 V
+   before the fix and 1.927 V after. The tracking sink makes the follower current a fixed
+   share k of the pass current (about 2% at light load), so with both devices in weak inversion
+   the distance Vsg(MP) - Vgs(MF) no longer depends on the load. It is the threshold difference
+   plus n UT ln(W_MF / (k W_MP)), and at fs the threshold difference is about 0.2 V worse than
+   at tt. Another 150 mV would need W_MF / k about 50 times larger. A smaller k slows the pass
+   gate, whose pole sets the no-load margin with 2.2 nF, and a wider follower loads OTO. We
+   have not found a fix within the present architecture, and the case stands in
+   ``signoff/pending``.
 
 Current share stretch
    The ten samples of ``share`` at tt, -40 C give 0.25 to 5.30% (``signoff sim`` with
