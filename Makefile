@@ -94,7 +94,7 @@ CROSSING_CORNERS := ss_cold,ff_hot,ss_cold_rc_high,ff_hot_rc_low,sf,fs
 crossings: all
 	@mkdir -p build/crossings
 	signoff sim crossings/crossings.toml dc stab_shunt stab_ldo --corner $(CROSSING_CORNERS) --samples 0 \
-		--at iin=0.004,0.016 --at iload=0.002 -j $(SIGNOFF_CORES) --out build/crossings/loops 2>&1 | tee build/crossings/loops.txt
+		--at iin=0.004,0.016 --at iload=0,0.002 -j $(SIGNOFF_CORES) --out build/crossings/loops 2>&1 | tee build/crossings/loops.txt
 	signoff sim crossings/crossings.toml us_margin bias --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(SIGNOFF_CORES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
 

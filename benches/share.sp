@@ -3,6 +3,10 @@
 .include common.spice
 .include clock_burst.spice
 
+* Two regulators starting together on one line settled one module's logic into a wrong state
+* within one accepted step with the default charge tolerance, so this bench tightens it.
+.option chgtol=1e-15
+
 iline 0 vin pwl(0 0 5u 20m)
 cin vin 0 1n
 

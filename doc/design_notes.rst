@@ -516,19 +516,35 @@ Tripped copies set in both modules at once
 
 Charge tolerance above the latches' charge
    ngspice weighs each charge in its truncation-error test against the larger of the charge
-   itself and ``chgtol``, 10 fC by default, and we estimate that a storage node of the kit's flip-flops holds 1
-   to 4 fC (a few fF at 1.4 V). With ``chgtol=1e-15`` the rerun of sample 9 kept both modules on (1.8097 and
-   1.8092 V) in 127 s of CPU against 100 s, ``chgtol=1e-16`` gave the same figures in 172 s,
-   and ``chgtol=3e-15`` switched both modules off. With every node saved, the failing step is
-   a 0.64 ns one right after a rejected 35 to 40 ns attempt, and in it the whole logic of
-   module A takes a new state at once (enable_meta, the counter, two tripped copies, PASS_EN)
-   with VDDL at 1.433 V, so the solver settles the logic to another of its stable states
-   rather than any one latch being upset. A run with ``itl4=40`` took exactly the same steps,
-   so no Newton iteration had failed. Every bench now runs with ``chgtol=1e-15``, and the
-   twenty samples of ``share`` at tt and slow_cold, -40 C, then all regulate, from 0.08 to
-   5.91% (``signoff sim`` of the ``share`` row, extracted core). The dc bench costs 43 s of
-   CPU with it against 27 s. We take the upsets to be numerical, because every tighter
-   setting of the solver removed them, but the mechanism is not proven, and a tolerance of
+   itself and ``chgtol``, 10 fC by default, and we estimate that a storage node of the kit's
+   flip-flops holds 1 to 4 fC (a few fF at 1.4 V). Reruns of sample 9 from its run folder:
+
+   ==================================  ====================  ==========
+   Solver setting                      Modules at the end    CPU
+   ==================================  ====================  ==========
+   as in the signoff run               A off                 100 s
+   ``chgtol=1e-15``                    both on (1.8097,      127 s
+                                       1.8092 V)
+   ``chgtol=1e-16``                    both on, same         172 s
+   ``chgtol=3e-15``                    both off              102 s
+   ``itl4=40``, run to 14.6 us         A off, same steps     not timed
+   junction areas on the logic         B off                 104 s
+   ==================================  ====================  ==========
+
+   With every node saved, the failing step is a 0.64 ns one right after a rejected attempt of
+   35 to 40 ns, and in it the whole logic of module A takes a new state at once (enable_meta,
+   the counter, two tripped copies, PASS_EN) with VDDL at 1.433 V. The solver settles the
+   logic into another of its stable states, rather than one latch being upset. ``itl4=40``
+   took exactly the same steps, so no Newton iteration had failed. The junction areas were an
+   estimate (W times 0.29 um on every transistor of the logic) and are not in the product.
+
+   With ``chgtol=1e-15`` the twenty samples of ``share`` at tt and slow_cold, -40 C, all
+   regulate. In every bench it costs too much time: one dc run took 43 s against 27 s, and
+   the ``signoff run`` of the regulator with it everywhere (and the LDO change of Mirror
+   output at the ceiling) took 1890 s for its rows against 1251 s before. Only ``share``, the
+   one bench with two regulators and the only one that has failed this way since the 50 ns
+   limit, sets it in its deck. We take the upsets to be numerical, because every tighter
+   setting of the solver removed them, but the mechanism is not proven, and the failure at
    3 fC shows that the margin is small.
 
 Step convergence
@@ -720,10 +736,13 @@ LDO at fs with no load
    at tt. Another 150 mV would need W_MF / k about 50 times larger. A smaller k slows the pass
    gate, whose pole sets the no-load margin with 2.2 nF, and a wider follower loads OTO. We
    have not found a fix within the present architecture, and the case stands in
-   ``signoff/pending``.
+   ``signoff/pending``. One candidate that has not been tried is a sink at VOUT that a copy of
+   the input pair's current switches on once FB runs about 15 mV over VREF, so that the
+   output is caught when the OTA runs out of range.
 
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.08 to 5.91% (``signoff
    sim`` with ``chgtol=1e-15``, extracted core), within the 8% row and over the 4% stretch in
-   sample 10 of each corner (5.30 and 5.91%). The block mismatch run puts most of the spread in the pass replica (18.9 mV of
-   27.9 mV), and twenty fingers would cost about 100 uA at 10 mA load.
+   sample 10 of each corner (5.30 and 5.91%). The block mismatch run puts most of the spread
+   in the pass replica (18.9 mV of 27.9 mV), and twenty fingers would cost about 100 uA at
+   10 mA load.
