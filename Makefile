@@ -90,10 +90,14 @@ test: all
 
 # Outside CI: the short benches at the crossed corners, and each transient bench at tt with its
 # step limit and with a ten times tighter one. Both keep their logs and tables in build/.
+# The crossings run dc at a 20 ns step, since the start surge at ss_cold_rc_high upset the logic
+# at 50 ns.
 CROSSING_CORNERS := ss_cold,ff_hot,ss_cold_rc_high,ff_hot_rc_low,sf,fs
 crossings: all
 	@mkdir -p build/crossings
-	signoff sim crossings/crossings.toml dc stab_shunt stab_ldo --corner $(CROSSING_CORNERS) --samples 0 \
+	signoff sim crossings/crossings.toml dc --corner $(CROSSING_CORNERS) --samples 0 \
+		--at iin=0.004,0.016 --at iload=0,0.002 --at stepdiv=2.5 -j $(SIGNOFF_CORES) --out build/crossings/dc 2>&1 | tee build/crossings/dc.txt
+	signoff sim crossings/crossings.toml stab_shunt stab_ldo --corner $(CROSSING_CORNERS) --samples 0 \
 		--at iin=0.004,0.016 --at iload=0,0.002 -j $(SIGNOFF_CORES) --out build/crossings/loops 2>&1 | tee build/crossings/loops.txt
 	signoff sim crossings/crossings.toml us_margin bias --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(SIGNOFF_CORES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt

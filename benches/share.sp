@@ -3,10 +3,6 @@
 .include common.spice
 .include clock_burst.spice
 
-* Two regulators starting together on one line settled one module's logic into a wrong state
-* within one accepted step with the default charge tolerance, so this bench tightens it.
-.option chgtol=1e-15
-
 iline 0 vin pwl(0 0 5u 20m)
 cin vin 0 1n
 
@@ -22,7 +18,9 @@ xa vina vouta vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usa trippeda weave_shu
 xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shunt
 
 .save v(vin) i(vina) i(vinb) v(vouta) v(voutb)
-.tran {50n/stepdiv} 40u uic
+* Two regulators starting together have settled one module's logic into a wrong state within
+* one solver step at 50 ns, so this bench limits its step to 20 ns.
+.tran {20n/stepdiv} 40u uic
 
 .meas tran iin_a avg i(vina) from=36u to=40u
 .meas tran iin_b avg i(vinb) from=36u to=40u

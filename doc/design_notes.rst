@@ -495,7 +495,8 @@ Flip-flops that change state with the clock held low
    change was 200 ns, the step limit, so the predictor extrapolated the latches' nodes across
    a whole quiet stretch. The same deck with a 50 ns or a 20 ns limit regulates at 1.8077 V
    in both, and took 34 and 39 s of CPU against 31 s. Every bench with the logic clocked now
-   limits its step to 50 ns, and ``make stepcheck`` compares each with a 5 ns limit.
+   limits its step to 50 ns (``share`` 20 ns, see below), and ``make stepcheck`` compares
+   each with a ten times tighter limit.
 
 Tripped copies set in both modules at once
    With gear integration and the 50 ns step, ``share`` at tt, -40 C, sample 6 still ended with
@@ -514,21 +515,23 @@ Tripped copies set in both modules at once
    35 ns one, with CLK low, EN high, US low, RDY at 1.438 V and VIN at 3.06 V. The failing sample moves with
    the solver settings, which points at the solver and not at the circuit.
 
-Charge tolerance above the latches' charge
+Whole logic settled into another state
    ngspice weighs each charge in its truncation-error test against the larger of the charge
    itself and ``chgtol``, 10 fC by default, and we estimate that a storage node of the kit's
-   flip-flops holds 1 to 4 fC (a few fF at 1.4 V). Reruns of sample 9 from its run folder:
+   flip-flops holds 1 to 4 fC (a few fF at 1.4 V), so we tried the tolerance first. Reruns of
+   sample 9 from its run folder:
 
    ==================================  ====================  ==========
    Solver setting                      Modules at the end    CPU
    ==================================  ====================  ==========
-   as in the signoff run               A off                 100 s
+   as in the signoff run (50 ns)       A off                 100 s
    ``chgtol=1e-15``                    both on (1.8097,      127 s
                                        1.8092 V)
    ``chgtol=1e-16``                    both on, same         172 s
    ``chgtol=3e-15``                    both off              102 s
    ``itl4=40``, run to 14.6 us         A off, same steps     not timed
    junction areas on the logic         B off                 104 s
+   20 ns step limit                    both on, same         121 s
    ==================================  ====================  ==========
 
    With every node saved, the failing step is a 0.64 ns one right after a rejected attempt of
@@ -538,14 +541,22 @@ Charge tolerance above the latches' charge
    took exactly the same steps, so no Newton iteration had failed. The junction areas were an
    estimate (W times 0.29 um on every transistor of the logic) and are not in the product.
 
-   With ``chgtol=1e-15`` the twenty samples of ``share`` at tt and slow_cold, -40 C, all
-   regulate. In every bench it costs too much time: one dc run took 43 s against 27 s, and
-   the ``signoff run`` of the regulator with it everywhere (and the LDO change of Mirror
-   output at the ceiling) took 1890 s for its rows against 1251 s before. Only ``share``, the
-   one bench with two regulators and the only one that has failed this way since the 50 ns
-   limit, sets it in its deck. We take the upsets to be numerical, because every tighter
-   setting of the solver removed them, but the mechanism is not proven, and the failure at
-   3 fC shows that the margin is small.
+   After the LDO change (see Mirror output at the ceiling) the crossing's dc run at ss,
+   -40 C, high resistors and capacitors, 4 mA in and 2 mA load latched off the same way with
+   the 50 ns limit: all three copies set within one 13.6 ns step at 17.66 us, with CLK low,
+   RDY at 1.41 V and VIN falling from 2.54 to 2.42 V in 300 ns (see Crossed corners for that
+   fall). ``chgtol=1e-15`` and a 20 ns limit both kept it on, at 1.8096 V.
+
+   Either setting in every bench costs too much time. A dc run at tt, 12 mA in, 5 mA load
+   took 43 s with ``chgtol=1e-15`` against 27 s, and 39 s with a 20 ns limit against 33 s
+   (each pair run side by side), and the ``signoff run`` of the regulator took 1890 s for its
+   rows with the tolerance everywhere and 1696 s with 20 ns everywhere, against 1251 s before,
+   with every row met in both. So ``share`` limits its step to 20 ns, and the other benches
+   keep 50 ns, which ``make stepcheck`` compares with 5 ns. An upset of this kind switches a
+   module off, so it fails a row and cannot pass one that should fail. ``make crossings`` runs
+   dc at 20 ns too. No bench sets the tolerance. We take these upsets to be numerical,
+   because every tighter setting of the solver removed them, but the mechanism is not proven,
+   and the failure at 3 fC shows that the margin is small.
 
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
@@ -577,7 +588,8 @@ Step convergence
    ``share`` ran later, with ``chgtol=1e-15``, on samples 1 and 2 at tt, -40 C: 2.31321 and
    0.389232% with its own step against 2.31320 and 0.389232% with the tighter one, and both
    outputs equal to the microvolt. The tighter share runs took about 220 s each against
-   115 s. The other benches above were not rerun after the tolerance changed.
+   115 s. The share figures were made with the 50 ns limit of that time, and the 20 ns limit
+   that ``share`` uses now lies between the two. It was not rerun at 20 ns against 2 ns.
 
 Device-voltage bound swamped by the logic
    After the SWM repair, ``make stress`` still read 5.3 to 6.6 V, between SWM and inner nodes
@@ -739,6 +751,20 @@ LDO at fs with no load
    ``signoff/pending``. One candidate that has not been tried is a sink at VOUT that a copy of
    the input pair's current switches on once FB runs about 15 mV over VREF, so that the
    output is caught when the OTA runs out of range.
+
+LDO start at ss, -40 C, high resistors and capacitors
+   In the crossing's dc run at 4 mA in and 2 mA load the pass device turns fully on during
+   the soft start. Until 17.5 us the OTA output sits low, the follower is off, and PG rests
+   near 1.4 V while VOUT ramps at about 0.4 V/us. Between 17.5 and 17.8 us PG falls from 1.36
+   V to 0 V while SNK, the tracking sink's diode, rises, so VIN drops from 2.54 to 1.63 V as
+   the input capacitor empties into the output, US asserts, and VOUT overshoots to 2.01 V at
+   18.8 us before the loop recovers (``signoff sim`` of ``crossings/crossings.toml``, rerun
+   from its run folder with a 20 ns step and the LDO's nodes saved). The LDO before the change
+   of Mirror output at the ceiling showed the same fall of VIN (1.68 V at 16.45 us) without
+   the overshoot. We suspect the tracking sink, which grows with the pass current and pulls PG
+   down while the follower cannot hold it, but this is not proven and not mended. At the
+   sign-off corners the least VIN after enable in ``startup`` is 2.41 V (slow_cold, 4 mA in,
+   100 pF), and no row judges VOUT's peak during start-up.
 
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.08 to 5.91% (``signoff

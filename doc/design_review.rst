@@ -138,9 +138,8 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - serious
      - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower, and moves by at most 11 mV.
        Flip-flops still changed state with no cause in long runs, so every bench integrates
-       with gear, limits its step to 50 ns where the logic is clocked and puts 1 Gohm from
-       every node to ground, and ``share`` sets the charge tolerance to 1 fC, under the
-       charge of a flip-flop's storage node (design notes, Simulation time).
+       with gear, limits its step to 50 ns where the logic is clocked (20 ns in ``share``)
+       and puts 1 Gohm from every node to ground (design notes, Simulation time).
      - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck`` reruns each
        transient bench at tt with a ten times tighter step, both figures in
        ``doc/design_notes.rst``.
