@@ -200,8 +200,9 @@ Mirror output at the ceiling
    1760 against 313 at ff, 105 C, 12 mA, no load). The full-load margins are 48.5,
    47.5 and 49.0 deg at tt, slow_cold and fast_hot. The lower crossover costs the load step
    4 mV, so that row keeps 5 mV to its limit. The other crossings' dc at 16 mA and 2 mA load
-   stays within 1.808 to 1.813 V (see Crossed corners). Startup, share, undershunt, shutdown
-   and the stab benches at the crossings were not rerun.
+   stays within 1.808 to 1.813 V (see Crossed corners). A whole ``signoff run`` of the
+   regulator afterwards, with a 20 ns step in every bench, met every built row, and ``make
+   crossings`` was run again with no load added (``doc/crossings.rst``).
 
    Three trials fell short. M3 and M4 at W=280 L=1 gave a Vdsat of 0.09 V but twice the
    output resistance (1.11 ohm at ff, 105 C) and 7 mV more systematic offset at tt. M3 and M4
@@ -563,25 +564,25 @@ Step convergence
    and once with a ten times tighter one (``signoff sim`` after commit 5505eab, the core
    extracted). The figures, own limit against the tighter one:
 
-   ==========================  ===========================  ===========================
-   Bench and point             Own step                     Ten times tighter
-   ==========================  ===========================  ===========================
-   dc, no load                 VOUT 1.811745 V, Iq 472.6 uA VOUT 1.811745 V, Iq 472.6 uA
-   dc, 2 mA                    VOUT 1.808765 V              VOUT 1.808765 V
-   dc, 5 mA                    VOUT 1.807468 V              VOUT 1.807468 V
-   dc, 10 mA                   VOUT 1.806094 V, Iq 697.7 uA VOUT 1.806094 V, Iq 697.7 uA
-   dc, VDDL swing, 10 mA       6.77 mV                      6.79 mV
-   loadstep                    31.225 mV, 0.39206 ohm       31.226 mV, 0.39206 ohm
-   startup, no load            38.035 us                    38.035 us
-   startup, 10 mA              38.252 us                    38.252 us
-   startup, 2 mA, 100 pF in    38.136 us                    38.136 us
-   undershunt                  0.4753 mA                    0.4747 mA
-   bias, 1 us ramp             1.690 us, peak 3.857 V       1.688 us, peak 3.889 V
-   bias, 1 ms ramp             0 us, peak 2.762 V           0 us, peak 2.762 V
-   shutdown, event 0           peak 3.706 V                 peak 3.705 V
-   shutdown, event 1           peak 3.661 V, tripped        peak 3.686 V, tripped
-   shutdown, event 2           peak 3.878 V, tripped        peak 3.883 V, tripped
-   ==========================  ===========================  ===========================
+   ==========================  ==============================  ==============================
+   Bench and point             Own step                        Ten times tighter
+   ==========================  ==============================  ==============================
+   dc, no load                 VOUT 1.811745 V, Iq 472.6 uA    VOUT 1.811745 V, Iq 472.6 uA
+   dc, 2 mA                    VOUT 1.808765 V                 VOUT 1.808765 V
+   dc, 5 mA                    VOUT 1.807468 V                 VOUT 1.807468 V
+   dc, 10 mA                   VOUT 1.806094 V, Iq 697.7 uA    VOUT 1.806094 V, Iq 697.7 uA
+   dc, VDDL swing, 10 mA       6.77 mV                         6.79 mV
+   loadstep                    31.225 mV, 0.39206 ohm          31.226 mV, 0.39206 ohm
+   startup, no load            38.035 us                       38.035 us
+   startup, 10 mA              38.252 us                       38.252 us
+   startup, 2 mA, 100 pF in    38.136 us                       38.136 us
+   undershunt                  0.4753 mA                       0.4747 mA
+   bias, 1 us ramp             1.690 us, peak 3.857 V          1.688 us, peak 3.889 V
+   bias, 1 ms ramp             0 us, peak 2.762 V              0 us, peak 2.762 V
+   shutdown, event 0           peak 3.706 V                    peak 3.705 V
+   shutdown, event 1           peak 3.661 V, tripped           peak 3.686 V, tripped
+   shutdown, event 2           peak 3.878 V, tripped           peak 3.883 V, tripped
+   ==========================  ==============================  ==============================
 
    The two runs agree within 0.3% on every judged figure but the input peaks of the fast
    events (32 mV on the 1 us bias ramp, 25 mV at the brown-out), which stay far inside 5.5 V.
