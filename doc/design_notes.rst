@@ -755,21 +755,25 @@ LDO at fs with no load
 
 LDO start at ss, -40 C, high resistors and capacitors
    In the crossing's dc run at 4 mA in and 2 mA load the pass device turns fully on during
-   the soft start. Until 17.5 us the OTA output sits low, the follower is off, and PG rests
-   near 1.4 V while VOUT ramps at about 0.4 V/us. Between 17.5 and 17.8 us PG falls from 1.36
-   V to 0 V while SNK, the tracking sink's diode, rises, so VIN drops from 2.54 to 1.63 V as
-   the input capacitor empties into the output, US asserts, and VOUT overshoots to 2.01 V at
-   18.8 us before the loop recovers (``signoff sim`` of ``crossings/crossings.toml``, rerun
-   from its run folder with a 20 ns step and the LDO's nodes saved). The LDO before the change
-   of Mirror output at the ceiling showed the same fall of VIN (1.68 V at 16.45 us) without
-   the overshoot. We suspect the tracking sink, which grows with the pass current and pulls PG
-   down while the follower cannot hold it, but this is not proven and not mended. At the
+   the soft start. From 12 to 16.3 us FB sits under VREF (1.07 V falling to 0.91 V, then
+   rising with VOUT), so the OTA output rests near its floor, and it is still below PG when FB
+   passes VREF, so the follower is off throughout. PG is then held by nothing but the gate
+   capacitance against the sinks. It drifts down from 2.03 V to 1.36 V over 5.5 us while the
+   pass current, and with it the tracking sink (SNK rising from 0 to 0.86 V), grows. Between
+   17.5 and 17.8 us PG falls to 0 V, VIN drops from 2.54 to 1.63 V as the input capacitor
+   empties into the output, US asserts, and VOUT overshoots to 2.01 V at 18.8 us before the
+   loop recovers. These figures come from ``signoff sim`` of ``crossings/crossings.toml``,
+   rerun from its run folder with a 20 ns step and the LDO's nodes saved. The LDO before the
+   change of Mirror output at the ceiling showed the same fall of VIN (1.68 V at 16.45 us)
+   without the overshoot. The tracking sink, which grows with the pass current while the
+   follower cannot hold PG, looks like the cause, and a soft start that keeps FB over VREF
+   from the start would keep the loop in charge, but neither is tried or mended. At the
    sign-off corners the least VIN after enable in ``startup`` is 2.41 V (slow_cold, 4 mA in,
    100 pF), and no row judges VOUT's peak during start-up.
 
 Current share stretch
-   The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.08 to 5.91% (``signoff
-   sim`` with ``chgtol=1e-15``, extracted core), within the 8% row and over the 4% stretch in
-   sample 10 of each corner (5.30 and 5.91%). The block mismatch run puts most of the spread
+   The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.07 to 5.90% in the CI
+   run of commit 8fba76e (extracted core, 20 ns step), within the 8% row and over the 4%
+   stretch in sample 10 of each corner (5.29 and 5.90%). The block mismatch run puts most of the spread
    in the pass replica (18.9 mV of 27.9 mV), and twenty fingers would cost about 100 uA at
    10 mA load.
