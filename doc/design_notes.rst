@@ -774,6 +774,6 @@ LDO start at ss, -40 C, high resistors and capacitors
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.07 to 5.90% in the CI
    run of commit 8fba76e (extracted core, 20 ns step), within the 8% row and over the 4%
-   stretch in sample 10 of each corner (5.29 and 5.90%). The block mismatch run puts most of the spread
-   in the pass replica (18.9 mV of 27.9 mV), and twenty fingers would cost about 100 uA at
-   10 mA load.
+   stretch in sample 10 of each corner (5.29 and 5.90%). The block mismatch run puts most of
+   the spread in the pass replica (18.9 mV of 27.9 mV), and twenty fingers would cost about
+   100 uA at 10 mA load.
