@@ -764,8 +764,8 @@ LDO start at ss, -40 C, high resistors and capacitors
    empties into the output, US asserts, and VOUT overshoots to 2.01 V at 18.8 us before the
    loop recovers. These figures come from ``signoff sim`` of ``crossings/crossings.toml``,
    rerun from its run folder with a 20 ns step and the LDO's nodes saved. The LDO before the
-   change of Mirror output at the ceiling showed the same fall of VIN (1.68 V at 16.45 us)
-   without the overshoot. The tracking sink, which grows with the pass current while the
+   change of Mirror output at the ceiling, put into the same run folder (50 ns step,
+   ``chgtol=1e-15``), showed the same fall of VIN (1.68 V at 16.45 us) without the overshoot. The tracking sink, which grows with the pass current while the
    follower cannot hold PG, looks like the cause, and a soft start that keeps FB over VREF
    from the start would keep the loop in charge, but neither is tried or mended. At the
    sign-off corners the least VIN after enable in ``startup`` is 2.41 V (slow_cold, 4 mA in,
