@@ -42,7 +42,8 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
        5.5 V within tens of nanoseconds.
      - serious
      - A start-up clamp that needs no bias turns the shunt device on from VIN above about
-       VOFS plus a PMOS threshold while RDY is low. Every cascode gate has a level before the bias runs.
+       VOFS plus a PMOS threshold while RDY is low. Every cascode gate has a level before the
+       bias runs.
      - ``startup`` and ``bias`` print vin_peak (100 pF in ``bias``); ``make stress`` bounds
        every device voltage in the start-up and load-step runs at tt.
    * - DR5
