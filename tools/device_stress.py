@@ -8,77 +8,43 @@ lowest node at one instant bounds the voltage between any two terminals of any d
 import argparse
 import os
 import re
-import struct
 import sys
 
+import numpy as np
 
-class RawError(Exception):
-    pass
+from spice_raw import RawError, read_raw as read_plots
 
 
 def read_raw(path):
-    """(names, points) of the first plot: names of the voltage vectors, points as lists of floats."""
-    try:
-        data = open(path, "rb").read()
-    except OSError as error:
-        raise RawError(f"{path}: {error}")
-    header_end = max(data.find(b"Values:\n"), data.find(b"Binary:\n"))
-    if header_end < 0:
-        raise RawError(f"{path}: no Values: or Binary: section, so this is no ngspice raw file")
-    header = data[:header_end].decode(errors="replace")
-    fields = dict(re.findall(r"(?m)^([A-Za-z. ]+):\s*(.*)$", header))
-    try:
-        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: the header gives no variable or point count")
-    if "complex" in fields.get("Flags", ""):
+    """(names, times, values) of the first plot: the node names with ground first, and one row of node voltages a point."""
+    plot = read_plots(path)[0]
+    if np.iscomplexobj(next(iter(plot.values()))):
         raise RawError(f"{path}: complex data, which is no transient")
-    variables = re.findall(r"(?m)^[ \t]+(\d+)[ \t]+(\S+)[ \t]+(\S+)", header.split("\nVariables:", 1)[-1])
-    if len(variables) != count:
-        raise RawError(f"{path}: {count} variables announced, {len(variables)} listed")
-    body = data[header_end + len(b"Values:\n"):]
-    if data[header_end:].startswith(b"Binary:"):
-        if len(body) < count * points * 8:
-            raise RawError(f"{path}: the binary data stops short of {points} points")
-        flat = struct.unpack(f"<{count * points}d", body[:count * points * 8])
-    else:
-        words = body.decode(errors="replace").split()
-        try:
-            numbers = [float(word) for index, word in enumerate(words) if index % (count + 1) != 0]
-        except ValueError as error:
-            raise RawError(f"{path}: a value can't be read ({error})")
-        if len(numbers) < count * points:
-            raise RawError(f"{path}: the values stop short of {points} points")
-        flat = numbers[:count * points]
-    rows = [flat[index * count:(index + 1) * count] for index in range(points)]
-    voltages = [index for index, (_, name, kind) in enumerate(variables) if kind == "voltage"]
+    voltages = [name for name in plot if plot.kinds[name] == "voltage"]
     if not voltages:
         raise RawError(f"{path}: no node voltages")
+    times = next(iter(plot.values()))
     # ground is a node too, and the raw file leaves it out
-    names = ["0"] + [variables[index][1] for index in voltages]
-    times = [row[0] for row in rows]
-    return names, times, [[0.0] + [row[index] for index in voltages] for row in rows]
+    values = np.column_stack([np.zeros(len(times))] + [plot[name] for name in voltages])
+    return ["0"] + voltages, times, values
 
 
-def without(names, times, points, skip):
+def without(names, times, values, skip):
     """The same run without the nodes whose names match the regular expression skip."""
     pattern = re.compile(skip)
     kept = [index for index, name in enumerate(names) if not pattern.search(name)]
     if len(kept) < 2:
         raise RawError(f"--skip {skip!r} leaves no node but ground")
-    return [names[index] for index in kept], times, [[values[index] for index in kept] for values in points]
+    return [names[index] for index in kept], times, values[:, kept]
 
 
-def worst_spread(names, times, points):
-    """(spread, time, highest node, lowest node) at the instant where the nodes lie furthest apart."""
-    best = None
-    for time, values in zip(times, points):
-        high = max(range(len(values)), key=values.__getitem__)
-        low = min(range(len(values)), key=values.__getitem__)
-        spread = values[high] - values[low]
-        if best is None or spread > best[0]:
-            best = (spread, time, names[high], names[low])
-    return best
+def worst_spread(names, times, values):
+    """(spread, time, highest node, lowest node) at the first instant where the nodes lie furthest apart."""
+    high, low = np.argmax(values, axis=1), np.argmin(values, axis=1)
+    rows = np.arange(len(values))
+    spreads = values[rows, high] - values[rows, low]
+    worst = int(np.argmax(spreads))
+    return float(spreads[worst]), float(times[worst]), names[high[worst]], names[low[worst]]
 
 
 def listed(path):
