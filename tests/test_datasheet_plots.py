@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 
 import numpy as np
@@ -172,6 +173,48 @@ def test_a_loop_without_crossing_has_no_margin():
 def test_positive_feedback_gives_no_margin():
     frequency = np.logspace(1, 9, 321)
     assert sheet.loop_margin(frequency, -two_pole_loop(frequency))[1] == -999
+
+
+KNOWN = (ROOT / "tests/cases/loopgain_known.sp").read_text()
+RESONANT = (ROOT / "tests/cases/loopgain_resonant.sp").read_text()
+SOURCE = "source benches/loopgain.ngs"
+
+
+def both_margins(ngspice, tmp_path, deck, cases):
+    """(crossover, margin) of each case as loopgain.ngs prints it, and loop_margin's on the lg_t that it wrote.
+
+    cases names each raw file in the order that the deck runs them; {$capacitance} is the known
+    deck's loop variable."""
+    assert deck.count(SOURCE) == 1
+    name = "lg_{$capacitance}.raw" if len(cases) > 1 else f"{cases[0]}.raw"
+    log = ngspice(deck.replace(SOURCE, f"{SOURCE}\n  write {name} lg_t"))
+    printed_fc = [float(value) for value in re.findall(r"(?m)^lg_fc = (\S+)", log)]
+    printed_pm = [float(value) for value in re.findall(r"(?m)^lg_pm = (\S+)", log)]
+    assert len(printed_fc) == len(printed_pm) == len(cases), log[-2000:]
+    ours = []
+    for case in cases:
+        raw = tmp_path / f"{case}.raw"
+        ours.append(sheet.loop_margin(*sheet.pick(sheet.only_plot(raw), ["frequency", "lg_t"], raw)))
+    return list(zip(printed_fc, printed_pm)), ours
+
+
+@pytest.mark.parametrize("deck, cases", [
+    (KNOWN, ["lg_10p", "lg_100p"]),
+    (KNOWN.replace("foreach capacitance 10p 100p", "foreach capacitance 100p 10p"), ["lg_100p", "lg_10p"]),
+    (RESONANT, ["lg_resonant"]),
+    (KNOWN.replace("eout drive 0 pole 0 -1", "eout drive 0 pole 0 1"), ["lg_10p", "lg_100p"]),
+], ids=["known", "known reversed", "resonant", "flipped sign"])
+def test_the_margin_is_that_of_the_loop_script(ngspice, tmp_path, deck, cases):
+    printed, ours = both_margins(ngspice, tmp_path, deck, cases)
+    for (printed_fc, printed_pm), (crossover, margin) in zip(printed, ours):
+        assert crossover == pytest.approx(printed_fc, rel=1e-4)
+        assert margin == pytest.approx(printed_pm, abs=1e-3)
+
+
+def test_no_crossing_in_the_loop_script_is_no_crossing_here(ngspice, tmp_path):
+    printed, ours = both_margins(ngspice, tmp_path, KNOWN.replace(".param a0=1000", ".param a0=0.5"), ["lg_10p", "lg_100p"])
+    assert printed == [(-1, -820), (-1, -820)]
+    assert ours == [(None, None), (None, None)]
 
 
 @pytest.mark.parametrize("order", [(0.2e6, 5e6), (5e6, 0.2e6)])

@@ -102,10 +102,11 @@ def output_line(path):
 # loop gain
 
 def loop_margin(frequency, loop):
-    """Crossover (Hz) and phase margin (deg) as benches/loopgain.ngs takes them, or None without a crossing.
+    """Crossover (Hz) and phase margin (deg) of a loop gain, or None without a crossing.
 
-    Every 0 dB crossing counts, the least margin is kept, and a crossing with the phase above zero
-    or a negative real part at the lowest frequency gives -999."""
+    This is the rule of benches/loopgain.ngs, which the tests hold it to on that script's own
+    cases: every 0 dB crossing counts, the least margin is kept, and a crossing with the phase
+    above zero or a negative real part at the lowest frequency gives -999."""
     frequency, loop = np.real(np.asarray(frequency)), np.asarray(loop, complex)
     if len(frequency) < 2 or len(frequency) != len(loop):
         raise DataError("a loop gain needs two or more points")
