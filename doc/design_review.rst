@@ -45,7 +45,7 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
        VOFS plus a PMOS threshold while RDY is low. Every cascode gate has a level before the
        bias runs.
      - ``startup`` and ``bias`` print vin_peak (100 pF in ``bias``); ``make stress`` bounds
-       every device voltage in the start-up and load-step runs at tt.
+       every device voltage in the start-up, load-step and shutdown runs at tt.
    * - DR5
      - 16 mA in, no load, 100 pF: the shunt-loop crossover meets the cascode-source pole and
        the phase margin falls to 25 to 38 deg.
@@ -66,18 +66,21 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
      - moderate
      - EN low clears the synchroniser, counter and tripped state without a clock; only the
        release is synchronised.
-     - RTL of ``undershunt_filter``; the logic bench that covers it is not built yet.
+     - The logic bench (row logic_bench), whose cases release and drop EN and clear a trip
+       with the clock stopped.
    * - DR8
      - An overload pulls VIN under the bias minimum, RDY falls, and a reset would clear the
        trip and start a hiccup.
      - moderate
      - RDY low forces PASS_EN low and, with EN high, sets the tripped state.
-     - ``shutdown`` with event 1 (load step to twice the input current).
+     - ``shutdown`` with event 1 (load step to twice the input current); the logic bench's
+       brown-out cases, with the clock running and stopped.
    * - DR9
      - slow_cold: a VOFS follower gives VDDL of 1.20 to 1.25 V, under the slowest Liberty.
      - minor
      - VDDL is budgeted at 1.28 to 1.95 V and the flow times ss_n40C_1v28 and ff_n40C_1v95.
-     - ``dc`` prints vddl at every corner; the flow is not built yet.
+     - ``dc`` prints vddl at every corner; the flow's rows flow_setup and flow_hold at
+       ss_n40C_1v28 and ff_n40C_1v95.
    * - DR10
      - 300 runs in CI, 97 of them power-up transients with logic, take 100 CPU minutes.
      - minor
@@ -104,8 +107,9 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
        into one flip-flop while every row still passes.
      - moderate
      - The synthesis script marks the three registers keep before any optimisation.
-     - ``tests/test_tripped_copies.py`` checks for three flip-flops in the mapped netlist.
-       The gate-level upset run is not built yet.
+     - ``tests/test_tripped_copies.py`` checks for three flip-flops in the mapped netlist;
+       the fault merged_tripped_copies; the rows tripped_flops and upset_failures (the
+       gate-level upset run on the routed netlist).
 
 Review of the first circuits
 ----------------------------
@@ -140,10 +144,11 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower, and moves by at most 11 mV.
        Flip-flops still changed state with no cause in long runs, so every bench integrates
        with gear, limits its step to 50 ns where the logic is clocked (20 ns in ``share``)
-       and puts 1 Gohm from every node to ground (design notes, Simulation time).
+       and puts 1 Gohm from every node to ground (design notes, Simulation of the logic with the transistors).
      - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck`` reruns each
-       transient bench at tt with a ten times tighter step, both figures in
-       ``doc/design_notes.rst``.
+       transient bench at tt with a ten times tighter step. Its last recorded run (commit
+       5505eab, design notes, Step convergence) predates the LDO change and the 20 ns step of
+       ``share``, and it has not been rerun since (DR29).
    * - DR13
      - tt, -40 C, two modules on 20 mA: 11.2% in sample 9 of 10. The sense path's mismatch
        is about twice the plan's estimate.
@@ -167,7 +172,8 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
        crossing with the phase above zero, and keeps the least margin over every 0 dB
        crossing. Both stab benches judge a margin only with VOUT in its 2% band and RDY high.
      - ``tests/test_loopgain.py`` (flipped sign, a later crossing with less margin, no
-       crossing, a missing plot); rows pm_shunt and pm_ldo.
+       crossing, a missing plot); rows pm_shunt and pm_ldo. ``tests/test_datasheet_plots.py``
+       holds the datasheet's margins to the script on the same cases.
    * - DR16
      - Both modules latch off and still split the line evenly, so err_pct reads near zero.
      - serious
@@ -242,8 +248,10 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - moderate
      - The LDO tail is a wider device fed from its own diode (114 mV at ss, -40 C, VIN
        2.47 V), and the amplifier's mirrors run at low gm/I (M14 and M16 74 mV there). The
-       LDO mirror output at ff, 105 C, 16 mA and no load stays 39 mV inside triode, which is
-       open and listed with the fs crossing.
+       LDO mirror output was mended with a wider, shorter mirror, a 500 um follower, longer
+       tracking-sink devices and a lower lag resistor (design notes, Mirror output at the
+       ceiling): at ff, 105 C, 16 mA and no load it has 229 mV against a Vdsat of 140 mV in
+       the block bench. fs with no load still misses (DR19).
      - ``dc`` prints ota_floor_mv and ota_ceiling_mv; ``benches/blocks/ldo.sp`` and
        ``benches/blocks/shunt_amp.sp`` print the rest; ``make crossings``.
    * - M6
@@ -255,5 +263,146 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
    * - M7
      - The input slope is 117 ohm at fast_hot, so VIN is 7% above the line at 16 mA.
      - moderate
-     - The I-V line is given per corner in the README's results, from the dc runs.
-     - ``dc`` vin_err_pct at every corner (printed); row input_iv_tt at tt.
+     - The datasheet gives the I-V line per corner (section Input line).
+     - ``dc`` vin_err_pct at every corner (printed); row input_iv_tt at tt; the datasheet's
+       line runs at tt, slow_cold and fast_hot.
+
+Review of the signed-off regulator
+----------------------------------
+
+The regulator at commit 4cacbc2, which met every row at the three sign-off corners, was
+reviewed from its netlists, the waveforms of its crossed-corner failures, every bench against
+its row, the drawn core and the documents. A review of the plan that answers it added RV5 to
+RV11, of which RV5 to RV9 concern the four-module slice and enter this table with it. The
+fixes of DR19 to DR27 and RV10 change the LDO and the benches and are not in the cells or
+benches of this commit. Where a row below says planned, the run or row that will cover the
+item does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR19
+     - fs, 27 C, no load: VOUT 1.851 V at 4 mA and 1.927 V at 16 mA. The tracking replica
+       MR2 (one finger, its drain 1 V from the pass device's) runs at 1/122 of the pass
+       current instead of 1/1000, so the follower's sink is ten times too strong and the OTA
+       output reaches VIN. A larger minimum load alone would need about 0.5 mA.
+     - serious
+     - Both pass replicas become multi-finger devices spread through the pass array, with
+       their drains held at VOUT by cascodes and the tracking mirror's drains matched, and a
+       fictive load that is large with no load and switches itself off as the load rises
+       (Habib et al., Shunt Regulator for the Serial Powering of the ATLAS CMOS Pixel
+       Detector Modules, Section II).
+     - Planned: ``dc`` at every corner with no load, printing the ceiling VIN less the OTA
+       output (at least 110 mV); ``make crossings`` at fs and sf with no load; the ldo block
+       bench printing both replica ratios at no load and 10 mA. Open until then as
+       crossing_fs_no_load in ``signoff/pending``.
+   * - DR20
+     - ss, -40 C, high resistors and capacitors, 4 mA in, 2 mA load: the OTA winds up at its
+       floor during the soft start, the tracking sink then pulls the pass gate to 0 V, VIN
+       falls to 1.63 V, US asserts and VOUT overshoots to 2.01 V before it settles (``make
+       crossings``, commit 5a83996). dc judges only its last 4 us.
+     - serious
+     - A start sink of a few uA on the pass gate while the soft start runs, cut with RUN
+       (RV10), and the tracking sink held off until the follower conducts.
+     - Planned: rows vout_peak (at most 1.9 V) and vin_min_after_en (at least 2.2 V) on
+       ``dc`` and ``startup``, at every corner; ``make crossings`` at ss_cold_rc_high. Open
+       until then as crossing_rc_high_start in ``signoff/pending``.
+   * - DR21
+     - tt, 12 mA in 10 us, 4.7 nF on both nodes, 10 mA load: VOUT rises to 0.49 V before
+       RDY, because the OTA tail runs once NB is up and drags the pass gate down
+       through the follower's gate capacitance.
+     - moderate
+     - The OTA tail is held off while RDY is low.
+     - Planned: ``startup`` row vout_before_en (at most 0.1 V).
+   * - DR22
+     - fast_hot, no load, 4.7 nF: a pole near 1 kHz from the 36 kohm no-load output
+       resistance takes the phase to -180 deg near 38 kHz with 23 dB of gain, below the
+       crossover, so the loop is conditionally stable where the OTA saturates.
+     - moderate
+     - The fictive load of DR19 lowers the no-load output resistance.
+     - Planned: ``stab_ldo`` prints the least margin below the crossover beside pm_deg, at
+       least 30 deg at fast_hot with no load.
+   * - DR23
+     - Any corner or sample: blanking ignores US for 64 cycles after EN, and every bench that
+       judges an operating point stops before it ends, so a circuit whose flag is asserted
+       there would pass every output row and switch itself off later.
+     - serious
+     - dc and share fail the output figure when US is high at the end of the run.
+     - Planned: ``dc`` and ``share`` at every corner and sample.
+   * - DR24
+     - sense_chain_open, core_loop at tt, 16 mA: VIN is 15.5% under the line, yet X is
+       0.26 mV from VOFS and core_x_error is met, since any loop with DC gain holds X there.
+     - serious
+     - core_loop prints VIN against 2.2 V + 100 ohm x Iin, judged as a second row of the
+       core.
+     - Planned: the second row of ``signoff/shunt_core.toml``, with sense_chain_open
+       planted against it.
+   * - DR25
+     - sense_chain_open moves the model's shunt ratio from 100.4 to 173.7, but model_vin
+       stays met and the fault entry judges input_iv_tt only, so nothing in CI sees the model
+       follow the circuit. The patch's header promises figures that the run does not show,
+       and the model bench accepts any VOUT above 1.7 V without RDY.
+     - moderate
+     - A second fault entry on the same patch whose command fails when the model's shunt
+       ratio leaves 95 to 105, a true header, and VOUT within 2% with RDY high in the model's
+       transistor run.
+     - Planned: the second fault entry on sense_chain_open, in signoff's fault check.
+   * - DR26
+     - fast_hot, shutdown by a persistent trip: VIN peaks at 4.87 V against 4.40 V at tt, but
+       ``make stress`` runs tt only.
+     - moderate
+     - The stress runs at all three corners.
+     - Planned: ``make stress`` at tt, slow_cold and fast_hot.
+   * - DR27
+     - tt and slow_cold, 1 ms ramp to 12 mA: RDY rises with VIN at 2.26 and 2.01 V and about
+       0.3 mA on the line, so RDY does not say that the line can carry a load.
+     - moderate
+     - EN stays low until the line carries its final current, and the slice waits for RDY
+       high and US low on every module as a guard only (RV7).
+     - Planned: ``bias`` prints VIN at RDY's last rise. The datasheet states the rule for EN.
+   * - DR28
+     - The sense mirror's dummies are separate devices in their own guard rings, the 1:1
+       copies M11 and M13 sit 16.6 um apart, the matched nets run on trunks in order of first
+       appearance (NG1 84 fF against NG2 68 fF, NP 188.6 fF to VIN against NN 146.3 fF), and
+       the extracted devices carry no sa or sb.
+     - moderate
+     - Dummies on the same diffusion, the 1:1 copies common-centroid, and a spine order with
+       the pairs side by side and VSS between groups and between NP and VIN.
+     - Not built. The layout corrections belong to the work on the drawn power stages, which
+       is not built yet.
+   * - DR29
+     - The datasheet allowed 0 to 10 mA of load with no word of DR19 or DR20, this table
+       said that the logic bench, the flow and the upset run were not built and that the LDO
+       mirror sat in triode at ff, 105 C, the design notes kept superseded entries and a long
+       section of run times, and the datasheet's plot script repeated the raw reader of the
+       device-voltage check and the loop-margin script.
+     - moderate
+     - The datasheet has a section of known limitations, this table is brought up to date,
+       the design notes keep failures with their cause and fix, ``tools/spice_raw.py`` is the
+       one raw reader, and the datasheet's loop margin is held to ``benches/loopgain.ngs``.
+       The step proof of DR12 is still to be rerun at the present cells.
+     - ``tests/test_spice_raw.py``; ``tests/test_datasheet_plots.py`` on the cases of
+       ``tests/test_loopgain.py``; reading at the next review.
+   * - RV10
+     - EN low, a trip or a brown-out: the soft start returns to its start state whenever
+       PASS_EN is low, so a start sink switched by the soft start alone would be on in
+       shutdown and would hold the pass device on against the 1 uA pull-up.
+     - moderate
+     - The start sink is cut with RUN, as MSE and MRS are.
+     - Planned: ``shutdown`` at every corner, judged on VOUT falling and on VIN's peak.
+   * - RV11
+     - Extraction here is capacitance only, so the resistance of a strap between a replica
+       and its main device (about 1% of ratio per mV at 4 uA a finger) never reaches a
+       simulation, and a ratio row on a drawn block would pass any drawing.
+     - moderate
+     - The row judges the circuit's systematic ratio at light load and full current (within
+       3%, nominal devices), and each layout script computes the strap drop from the kit's
+       sheet and via resistances and keeps it under 0.5 mV.
+     - Not built. The ldo_pass and shunt configurations and the layout scripts that print the
+       drops belong to the drawn power stages, which are not built yet.
