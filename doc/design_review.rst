@@ -101,7 +101,8 @@ The benches are those of ``signoff/weave_shunt.toml``; the tests are under ``tes
      - serious
      - The pull-up of the pass gate is current-limited, so turn-off takes about 1 us and the
        shunt loop takes the current over.
-     - ``shutdown`` row shutdown_vin (events 0 and 1, every corner); ``make stress`` at tt.
+     - ``shutdown`` row shutdown_vin (events 0, 1 and 2, every corner); ``make stress`` at
+       tt.
    * - R3
      - The three copies of the tripped state have the same inputs, and synthesis merges them
        into one flip-flop while every row still passes.
