@@ -35,12 +35,19 @@ the shunt and pass currents, and VIN follows the line current along R3's slope. 
 regulates VOUT from VIN to 1.5 times VREF.
 
 When the line first comes up, the bias starts and asserts RDY within 10 us of VIN passing 2.4 V
-(the row bias_startup). EN should stay low until then. Its release is synchronised to CLK,
-after which PASS_EN turns the pass device on and the output starts. For the first 64 clock
-cycles the under-shunt flag US is ignored while the output charges. After that, US held for
-PERSIST consecutive cycles (0 counts as 1) latches the tripped state, turns the pass device off
-and asserts TRIPPED. RDY falling while EN is high does the same, so a brown-out under overload
-latches off. EN low clears the latch.
+(the row bias_startup). The release of EN is synchronised to CLK, after which PASS_EN turns the
+pass device on and the output starts. For the first 64 clock cycles the under-shunt flag US is
+ignored while the output charges. After that, US held for PERSIST consecutive cycles (0 counts
+as 1) latches the tripped state, turns the pass device off and asserts TRIPPED. RDY falling
+while EN is high does the same, so a brown-out under overload latches off. EN low clears the
+latch.
+
+EN must be low while the line comes up, and it must stay low until the line carries its final
+current. A module enabled earlier starts its output from a line that cannot yet carry the soft
+start and the load, so VIN collapses and the module latches itself off, either because RDY
+falls with EN high or because US persists past blanking. It stays off until EN is taken low
+again (Design review, DR8 and RV7). RDY is no sign that the line is up: on a 1 ms ramp it
+rises with about 0.3 mA on the line (Design review, DR27).
 
 Ports
 -----
@@ -60,8 +67,8 @@ VREF          input      1.2 V analog  reference, VOUT = 1.5 x VREF
 VOFS          input      2.2 V analog  offset reference of the input line, shared
                                        by paralleled modules
 CLK           input      1.8 V logic   1 MHz clock of the persistence filter
-EN            input      1.8 V logic   enable, active high, low while VIN first
-                                       comes up
+EN            input      1.8 V logic   enable, active high, must be low until the
+                                       line carries its final current
 PERSIST[5:0]  input      1.8 V logic   under-shunt persistence in clock cycles,
                                        PERSIST5 to PERSIST0 in SPICE
 US            output     VDDL          raw under-shunt flag
@@ -80,7 +87,8 @@ Operating conditions
 Condition                             Range                     Note
 ====================================  ========================  ==========================
 Line current Iin                      4 to 16 mA
-Load current                          0 to 10 mA                0 and 2 mA at 4 mA in
+Load current                          0 to 10 mA                0 and 2 mA at 4 mA in;
+                                                                see Known limitations
 Temperature                           -40 to 105 C              the corners below
 Capacitance on VIN                    100 pF to 4.7 nF
 Capacitance on VOUT                   2.2 to 4.7 nF
@@ -98,6 +106,75 @@ tt           tt       27 C    typical
 slow_cold    ss       -40 C   low
 fast_hot     ff       105 C   high
 ===========  =======  ======  ==========================
+
+Known limitations
+-----------------
+
+Two cases outside the sign-off corners miss the output row, and both stand in
+``signoff/pending``. They come from ``make crossings`` at commit 5a83996 (``signoff sim``,
+extracted core, other blocks schematic), recorded in the document Crossed corners.
+
+- At fs, 27 C, with no load, VOUT reads 1.851 V at 4 mA in and 1.927 V at 16 mA in, against
+  1.836 V. The OTA output runs into VIN because the follower's sink is too strong at light load
+  (Design review, DR19). With 2 mA of load the same corner reads 1.8156 and 1.8196 V, and
+  loads between 0 and 2 mA were not run there.
+- At ss, -40 C, with high resistors and capacitors, 4 mA in and 2 mA load, the soft start
+  lets the pass device turn fully on. VIN falls to 1.63 V and VOUT overshoots to 2.01 V before
+  the output settles at 1.8096 V (Design review, DR20).
+
+Both will be mended in the LDO, and this section will then be rewritten. The output before
+RDY at start-up and the phase dip of the LDO loop at no load are described with their plots
+below.
+
+Blocks and views
+----------------
+
+Only the shunt core is drawn so far. Every figure in this datasheet names the view that it
+comes from.
+
+=====================  ==========================================  ==============================
+Block                  Contents                                    View in the simulations
+=====================  ==========================================  ==============================
+shunt_core             shunt amplifier (shunt_amp) with its        drawn in Magic, clean in DRC
+                       compensation, sense mirror (sense), R3      and LVS, extracted
+                                                                   (capacitance only)
+ldo                    OTA, lag network, follower, pass device     schematic, to be drawn
+                       and replicas
+shunt                  shunt device, cascodes, degeneration,       schematic, to be drawn
+                       sense and under-shunt replicas
+bias                   beta multiplier, start-up clamp, VDDL, RDY  schematic
+undershunt             under-shunt comparator                      schematic
+undershunt_filter      persistence filter and shutdown latch       synthesised sky130_fd_sc_hd
+                                                                   cells as transistors; routed
+                                                                   by the stock flow for timing
+=====================  ==========================================  ==============================
+
+Reference inputs
+----------------
+
+VREF and VOFS draw almost no DC current, and their load is mainly gate capacitance. The DC
+current into each pin comes from a copy of the dc bench that also saves the currents of
+the VREF and VOFS sources, run by ``signoff sim`` with a configuration that includes
+``signoff/weave_shunt.toml`` (tt, 12 mA in, 0 and 10 mA load, commit 307d07f, extracted core
+and schematic blocks, averaged over 36 to 40 us). The sources read 2.400 nA and 4.50 nA. Of
+this, 2.4 nA and 4.4 nA flow in the 1 Gohm that every bench puts from each node to ground
+(``rshunt``), on the source node and on the pin, and the table gives the rest. The gate
+capacitance is estimated from the device sizes in the schematics with the kit's oxide of
+11.6 nm (2.98 fF/um\ :sup:`2`), plus the overlap capacitance of both edges as an upper part.
+
+=====  =============================  ==========================================================
+Pin    DC current into the pin, tt    Gate capacitance, estimated
+=====  =============================  ==========================================================
+VREF   below 1 pA at 0 and 10 mA      about 1 pF: 310 um\ :sup:`2` of gate (the LDO's input
+       load                           device, the comparator's input device and its clamp
+                                      follower)
+VOFS   0.10 nA at 0 and 10 mA load    9.5 to 13 pF: 3,200 um\ :sup:`2` of gate, of which
+                                      2,500 um\ :sup:`2` are the shunt device's five cascodes
+                                      and 600 um\ :sup:`2` the VDDL follower
+=====  =============================  ==========================================================
+
+Paralleled modules share VOFS, so its source sees this load once for each module. The benches
+drive both pins through 1 kohm.
 
 Results
 -------
@@ -543,5 +620,9 @@ Runs not made
 - A gate-level simulation of the logic with the routed parasitics, and any check of the
   routed logic block's layout beyond the router's own count of violations. The upset run uses
   the routed netlist with the kit's functional cell models and unit delays.
+- The DC current into VREF and VOFS anywhere but tt and 12 mA, and their capacitance by
+  simulation. The capacitance in Reference inputs is an estimate from the device sizes.
+- The step-convergence proof of the transient benches at the present cells. The last one
+  predates the LDO change of the design notes' Mirror output at the ceiling.
 - The model against the transistors anywhere but 12 mA. The row model_vin compares them at
   12 mA and 5 mA load at each corner, and the model's I-V line elsewhere is the model's alone.

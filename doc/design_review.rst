@@ -274,8 +274,8 @@ Review of the signed-off regulator
 The regulator at commit 4cacbc2, which met every row at the three sign-off corners, was
 reviewed from its netlists, the waveforms of its crossed-corner failures, every bench against
 its row, the drawn core and the documents. A review of the plan that answers it added RV5 to
-RV11, of which RV5 to RV9 concern the four-module slice and enter this table with it. The
-fixes of DR19 to DR27 and RV10 change the LDO and the benches and are not in the cells or
+RV11. RV5, RV6, RV8 and RV9 concern the four-module slice alone and enter this table with it.
+The fixes of DR19 to DR27 and RV10 change the LDO and the benches and are not in the cells or
 benches of this commit. Where a row below says planned, the run or row that will cover the
 item does not exist yet.
 
@@ -390,6 +390,15 @@ item does not exist yet.
        The step proof of DR12 is still to be rerun at the present cells.
      - ``tests/test_spice_raw.py``; ``tests/test_datasheet_plots.py`` on the cases of
        ``tests/test_loopgain.py``; reading at the next review.
+   * - RV7
+     - A 1 ms line ramp with EN tied high: US releases with about 4 mA on a 48 mA slice line,
+       the domains are enabled long before the line can carry their soft starts, VIN
+       collapses, and every module latches itself off once its blanking ends.
+     - serious
+     - EN stays low until the line carries its final current, for one module as for the
+       slice. The wait for RDY and US is a guard, not a line detector.
+     - The datasheet's operating conditions. Planned with the slice: slice_start with EN
+       raised after the line ramp.
    * - RV10
      - EN low, a trip or a brown-out: the soft start returns to its start state whenever
        PASS_EN is low, so a start sink switched by the soft start alone would be on in
