@@ -623,6 +623,6 @@ Runs not made
 - The DC current into VREF and VOFS anywhere but tt and 12 mA, and their capacitance by
   simulation. The capacitance in Reference inputs is an estimate from the device sizes.
 - The step-convergence proof of the transient benches at the present cells. The last one
-  predates the LDO change of the design notes' Mirror output at the ceiling.
+  predates the LDO change of the design notes, Mirror output at the ceiling.
 - The model against the transistors anywhere but 12 mA. The row model_vin compares them at
   12 mA and 5 mA load at each corner, and the model's I-V line elsewhere is the model's alone.

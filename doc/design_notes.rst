@@ -43,7 +43,7 @@ Shunt gate load
    The shunt cell presents 5.5 pF on SG, not the 15 pF that the plan assumed, and its gms is
    17, 33 and 49 mS at 1.3, 4 and 16 mA. With the planned sizing the crossover at 16 mA and
    100 pF would lie well above the cascode-source pole (estimated). The amplifier adds 9 pF of
-   MIM at SGA, and the input pair is degenerated to about 100 uS.
+   MIM at SGA, and its input pair is source-degenerated (see Amplifier mismatch offset).
 
 Loop-gain measurement
    A series voltage injection at SGA/SG read 23 dB at 10 MHz where the loop gain is 0.6 dB,
@@ -216,7 +216,8 @@ R3                   3.3         3
 Total                27.9        about 70
 ===================  ==========  =====================
 
-That predicts a share sigma of 1.97%. The pass replica leads. Its fingers run at the pass
+That predicts a share sigma of 1.97%, and the twenty samples of ``share`` give 0.07 to 5.90%
+(see Current share stretch, under Open). The pass replica leads. Its fingers run at the pass
 array's current density, about 4 uA a finger at 4 mA load where gm/I is about 10, so their
 5.4 mV threshold sigma is a current sigma of about 5%. Twenty fingers at 1:50 would take about
 a quarter of the total variance away but add 100 uA of quiescent current at 10 mA load, which

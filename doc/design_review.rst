@@ -145,7 +145,8 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower, and moves by at most 11 mV.
        Flip-flops still changed state with no cause in long runs, so every bench integrates
        with gear, limits its step to 50 ns where the logic is clocked (20 ns in ``share``)
-       and puts 1 Gohm from every node to ground (design notes, Simulation of the logic with the transistors).
+       and puts 1 Gohm from every node to ground (design notes, Simulation of the logic with
+       the transistors).
      - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck`` reruns each
        transient bench at tt with a ten times tighter step. Its last recorded run (commit
        5505eab, design notes, Step convergence) predates the LDO change and the 20 ns step of
