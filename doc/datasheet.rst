@@ -160,7 +160,8 @@ and schematic blocks, averaged over 36 to 40 us). The sources read 2.400 nA and 
 this, 2.4 nA and 4.4 nA flow in the 1 Gohm that every bench puts from each node to ground
 (``rshunt``), on the source node and on the pin, and the table gives the rest. The gate
 capacitance is estimated from the device sizes in the schematics with the kit's oxide of
-11.6 nm (2.98 fF/um\ :sup:`2`), plus the overlap capacitance of both edges as an upper part.
+11.6 nm (2.98 fF/um\ :sup:`2`). Where the table gives a range, the lower figure is the oxide
+over the channel alone and the upper one adds the overlap capacitance of both edges.
 
 =====  =============================  ==========================================================
 Pin    DC current into the pin, tt    Gate capacitance, estimated
