@@ -16,8 +16,9 @@ CORE_SCHEMATIC := build/core/shunt_core.spice
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF_CORES ?= 8
-STRESS := build/stress/startup_0.raw build/stress/startup_10m.raw build/stress/loadstep.raw \
-	build/stress/shutdown_en.raw build/stress/shutdown_trip.raw build/stress/shutdown_persist.raw
+STRESS_CORNERS := tt slow_cold fast_hot
+STRESS_RUNS := startup_0 startup_10m loadstep shutdown_en shutdown_trip shutdown_persist
+STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=build/stress/%.$(corner).raw))
 
 .PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset datasheet clean
 all: netlists models logic benches/clock_burst.spice layout
@@ -62,24 +63,25 @@ $(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
 logic-bench:
 	$(PYTHON) tools/run_logic.py build/logic-bench
 
-# every node of the start-up, load-step and shutdown runs at tt, against the 5.5 V rating of the 5 V devices
+# every node of the start-up, load-step and shutdown runs at the three sign-off corners, against the
+# 5.5 V rating of the 5 V devices
 # The logic's cells are thin-oxide devices on VDDL, and the kit's cell netlists give their inner nodes no
 # junctions, so those nodes float far past the rails in simulation and are left out.
 stress: $(STRESS)
 	$(PYTHON) tools/device_stress.py $^ --limit 5.5 --pending signoff/pending --skip '\.xlogic\.|\.xclkbuf\.'
 
-build/stress/startup_0.raw: benches/startup.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0
-build/stress/startup_10m.raw: benches/startup.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@ --param iload=0.01
-build/stress/loadstep.raw: benches/loadstep.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@
-build/stress/shutdown_en.raw: benches/shutdown.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=0
-build/stress/shutdown_trip.raw: benches/shutdown.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=1
-build/stress/shutdown_persist.raw: benches/shutdown.sp benches/common.spice all
-	$(PYTHON) tools/run_deck.py $< --raw $@ --param event=2
+build/stress/startup_0.%.raw: benches/startup.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param iload=0
+build/stress/startup_10m.%.raw: benches/startup.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param iload=0.01
+build/stress/loadstep.%.raw: benches/loadstep.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $*
+build/stress/shutdown_en.%.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=0
+build/stress/shutdown_trip.%.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=1
+build/stress/shutdown_persist.%.raw: benches/shutdown.sp benches/common.spice all
+	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=2
 
 # the typical-corner power-up and start-up, nominal devices
 main: all
