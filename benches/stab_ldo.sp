@@ -30,11 +30,14 @@ print vout_op vin_op v(rdy)
 
 * the margin counts only at a working operating point: VOUT in its 2% band and RDY high
 set pm_worst = 1000
+set pm_below_worst = 1000
 if abs(v(vout) - 1.8) > 0.036
   set pm_worst = -999
+  set pm_below_worst = -999
 end
 if v(rdy) < 1.0
   set pm_worst = -999
+  set pm_below_worst = -999
 end
 foreach input 100p 4.7n
   alter cin $input
@@ -50,10 +53,11 @@ foreach input 100p 4.7n
     set lg_iplot = $curplot
     source benches/loopgain.ngs
     echo "cin = $input cout = $output"
-    print lg_fc lg_pm
+    print lg_fc lg_pm lg_pm_below
   end
 end
 let pm_deg = $pm_worst
-print pm_deg
+let pm_below_fc_deg = $pm_below_worst
+print pm_deg pm_below_fc_deg
 .endc
 .end
