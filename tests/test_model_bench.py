@@ -151,6 +151,38 @@ def test_parameter_text():
     assert text == "    .R3_OHM(1.000000000e+04),\n    .N_SHUNT(1.000000000e+02)\n"
 
 
+# the transistor run
+
+def transistor_results(vout=1.809, rdy=1.59, vddl=1.6):
+    return {"vin": [3.3536], "vout": [vout], "rdy": [rdy], "vddl": [vddl], "i_shunt": [6.5e-3], "done": [1.0]}
+
+
+def test_transistor_run_in_band():
+    assert model_bench.transistor_vin(transistor_results()) == 3.3536
+    assert model_bench.transistor_vin(transistor_results(vout=1.7645)) == 3.3536
+    assert model_bench.transistor_vin(transistor_results(vout=1.8355)) == 3.3536
+
+
+@pytest.mark.parametrize("vout", [1.763, 1.837, 1.72, 0.0])
+def test_transistor_run_out_of_band_fails(vout):
+    with pytest.raises(BenchError, match="VOUT"):
+        model_bench.transistor_vin(transistor_results(vout=vout))
+
+
+@pytest.mark.parametrize("rdy, vddl", [(0.05, 1.6), (0.79, 1.6)])
+def test_transistor_run_with_rdy_low_fails(rdy, vddl):
+    with pytest.raises(BenchError, match="RDY"):
+        model_bench.transistor_vin(transistor_results(rdy=rdy, vddl=vddl))
+
+
+@pytest.mark.parametrize("name", ["vout", "rdy", "vddl", "vin"])
+def test_transistor_run_missing_a_result_fails(name):
+    results = transistor_results()
+    del results[name]
+    with pytest.raises(BenchError, match=name):
+        model_bench.transistor_vin(results)
+
+
 # the model run and the comparison
 
 def test_model_output():

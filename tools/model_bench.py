@@ -22,6 +22,8 @@ ANALOG = ROOT / "spice" / "weave_shunt_analog.spice"
 VIN_POINTS = (3.0, 3.4, 3.8)
 VOFS_V = 2.2
 LOAD_OHM = 180.0
+VOUT_V = 1.8
+VOUT_BAND = 0.02
 
 # ngspice reads this from the run folder; one thread, since signoff runs corners side by side
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -104,6 +106,17 @@ def dropout(vin, vout, rdy):
     vin_at_dropout = crossing(vin, vout, held, falling=True)
     vrdy = crossing(vin, rdy, 0.5 * rdy[0], falling=True)
     return vin_at_dropout - held, vrdy
+
+
+def transistor_vin(results):
+    """VIN of the transistor run, which counts only with VOUT in its 2% band and RDY high."""
+    deck = "transistors"
+    vout, rdy, vddl = (one(results, name, deck) for name in ("vout", "rdy", "vddl"))
+    if abs(vout - VOUT_V) > VOUT_BAND * VOUT_V:
+        raise BenchError(f"{deck}: VOUT {vout:.4f} V is outside {VOUT_V} V +-{VOUT_BAND:.0%} at 12 mA")
+    if rdy < 0.5 * vddl:
+        raise BenchError(f"{deck}: RDY {rdy:.3f} V is low against VDDL {vddl:.3f} V at 12 mA")
+    return one(results, "vin", deck)
 
 
 def parameters(ldo, shunt, trip, release, vdrop, vrdy):
@@ -241,9 +254,7 @@ def main():
         params = parameters(results["ldo_sense"], results["shunt_trip"], trip, release, vdrop, vrdy)
         (folder / "model_params.svh").write_text(parameter_text(params))
 
-        transistors = one(results["transistors"], "vin", "transistors")
-        if one(results["transistors"], "vout", "transistors") < 1.7:
-            raise BenchError("transistors: the output is not regulated at 12 mA")
+        transistors = transistor_vin(results["transistors"])
 
         run(["iverilog", "-g2012", "-I", str(folder), "-o", str(folder / "vin_tb.vvp")]
             + [str(path) for path in MODEL_SOURCES], folder / "iverilog.log", folder, SIM_TIMEOUT_S)

@@ -30,6 +30,7 @@ op
 echo "result vin $&v(vin)"
 echo "result vout $&v(vout)"
 echo "result rdy $&v(rdy)"
+echo "result vddl $&v(vddl)"
 echo "result i_shunt $&i(vssp)"
 echo "result done 1"
 .endc
