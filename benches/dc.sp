@@ -20,7 +20,10 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped) v(xdut.xanalog.xldo.oto) v(xdut.xanalog.xldo.tail)
 .tran {50n/stepdiv} 40u uic
 
-.meas tran vout avg v(vout) from=36u to=40u
+* VOUT counts only with US low over the whole window, since a raised flag trips the module later
+.meas tran vout_avg avg v(vout) from=36u to=40u
+.meas tran us_excess max par('v(us) - 0.5 * v(xdut.vddl)') from=36u to=40u
+.meas tran vout param='us_excess < 0 ? vout_avg : 0'
 .meas tran vin_settled avg v(vin) from=36u to=40u
 .meas tran vin_err_pct param='(vin_settled - vline) / vline * 100'
 .meas tran iq_amps avg i(vss) from=36u to=40u

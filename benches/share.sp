@@ -17,7 +17,7 @@ rloadb voutb 0 450
 xa vina vouta vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usa trippeda weave_shunt
 xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shunt
 
-.save v(vin) i(vina) i(vinb) v(vouta) v(voutb)
+.save v(vin) i(vina) i(vinb) v(vouta) v(voutb) v(usa) v(usb) v(xa.vddl) v(xb.vddl)
 * Two regulators starting together have settled one module's logic into a wrong state within
 * one solver step at 50 ns, so this bench limits its step to 20 ns.
 .tran {20n/stepdiv} 40u uic
@@ -27,6 +27,11 @@ xb vinb voutb vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 usb trippedb weave_shu
 .meas tran vouta_end avg v(vouta) from=36u to=40u
 .meas tran voutb_end avg v(voutb) from=36u to=40u
 .meas tran share_pct param='max(abs(iin_a - 10m), abs(iin_b - 10m)) / 10m * 100'
-* Two modules that are both off still split the line evenly, so the share counts only with both outputs in band.
-.meas tran err_pct param='abs(vouta_end - 1.8) < 0.036 ? (abs(voutb_end - 1.8) < 0.036 ? share_pct : 1e3) : 1e3'
+.meas tran usa_excess max par('v(usa) - 0.5 * v(xa.vddl)') from=36u to=40u
+.meas tran usb_excess max par('v(usb) - 0.5 * v(xb.vddl)') from=36u to=40u
+* Two modules that are both off still split the line evenly, so the share counts only with both
+* outputs in band and both under-shunt flags low.
+.meas tran in_band param='abs(vouta_end - 1.8) < 0.036 && abs(voutb_end - 1.8) < 0.036'
+.meas tran flags_low param='usa_excess < 0 && usb_excess < 0'
+.meas tran err_pct param='in_band && flags_low ? share_pct : 1e3'
 .end
