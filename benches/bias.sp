@@ -22,6 +22,7 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran t_vin_up when v(vin)=2.4 rise=1
 * The last rise counts, so an early glitch of RDY can't stand for the start, and RDY must still be high at the end.
 .meas tran t_rdy when v(xdut.rdy)=0.7 rise=last
+.meas tran vin_at_rdy find v(vin) when v(xdut.rdy)=0.7 rise=last
 .meas tran rdy_end find v(xdut.rdy) at={tstop - 1u}
 .meas tran vddl_end find v(xdut.vddl) at={tstop - 1u}
 * RDY may rise before VIN reaches 2.4 V, which counts as no delay
