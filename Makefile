@@ -87,8 +87,8 @@ build/stress/shutdown_persist.%.raw: benches/shutdown.sp benches/common.spice al
 main: all
 	signoff sim signoff/weave_shunt.toml dc startup --corner tt --samples 0 -j $(SIGNOFF_CORES)
 
-# The stress runs' raw files (about 1.6 GB) go once checked, since signoff copies build/ into
-# every planted fault's copy.
+# The stress runs' raw files (about 4.8 GB over the three corners) go once checked, since signoff
+# copies build/ into every planted fault's copy.
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -j6 stress
