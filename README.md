@@ -104,7 +104,7 @@ model's parameters, is `doc/datasheet.rst`.
 | VREF | in | 1.2 V reference |
 | VOFS | in | 2.2 V offset reference, shared by paralleled modules |
 | CLK | in | 1 MHz, 1.8 V levels |
-| EN | in | enable, active high, low while VIN first comes up |
+| EN | in | enable, active high, which must stay low until the line carries its final current (an early enable latches the module off) |
 | PERSIST[5:0] | in | under-shunt persistence in clock cycles (PERSIST5 to PERSIST0 in SPICE) |
 | US | out | raw under-shunt flag, VDDL levels |
 | TRIPPED | out | latched shutdown, VDDL levels |
@@ -123,7 +123,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make` | netlists the xschem leaf cells, synthesises the logic to sky130_fd_sc_hd and writes it as SPICE, and draws the shunt core, into `build/` |
 | `make layout` | runs the Magic script `layout/shunt_core.tcl` into `build/layout/shunt_core.gds`, and writes the core's schematic as one netlist for LVS |
 | `make main` | the main job: the dc and startup benches at the typical corner, printing VOUT, VIN and the settle time |
-| `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check, `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml`, and the pending list |
+| `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check at the three sign-off corners, `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml`, and the pending list |
 | `make crossings` | outside CI: the short benches at six crossed corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make stepcheck` | outside CI: each transient bench at tt with its step limit and with a ten times tighter one |
 | `make logic-bench` | the logic's testbench and reset test around the model, in Icarus |
@@ -146,6 +146,6 @@ that everything that failed is listed in `signoff/pending`.
 | `benches/` | the ngspice decks that signoff runs, `benches/blocks/` with one bench for each leaf and the share mismatch run, and `benches/model/` with the model bench's block decks |
 | `signoff/` | the two configurations (the regulator, kind models, and the drawn core, kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, which CI does not run |
-| `tools/` | the logic netlister, the deck runner, the device-voltage check, the share mismatch script, the layout picture, the model bench and the model's records, the logic bench's runner, the flow's report reader and upset targets, and the datasheet's plots |
+| `tools/` | the logic netlister, the deck runner, the raw-file reader, the device-voltage check, the share mismatch script, the figure check of the model fault, the layout picture, the model bench and the model's records, the logic bench's runner, the flow's report reader and upset targets, and the datasheet's plots |
 | `tests/` | the project's own tests, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review, the design notes, the crossed corners and the layout picture |
