@@ -189,24 +189,24 @@ C {lab_pin.sym} -20 1800 0 0 {name=l113 lab=RUN}
 C {lab_pin.sym} 20 1830 0 1 {name=l114 lab=SKB}
 C {lab_pin.sym} 20 1800 0 1 {name=l115 lab=VSS}
 T {base sink enable} 40 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1800 0 0 {name=MR2 L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 1800 0 0 {name=MR2 L=0.5 W=4 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l116 lab=VIN}
 C {lab_pin.sym} 380 1800 0 0 {name=l117 lab=PG}
-C {lab_pin.sym} 420 1830 0 1 {name=l118 lab=SNK}
+C {lab_pin.sym} 420 1830 0 1 {name=l118 lab=RD2}
 C {lab_pin.sym} 420 1800 0 1 {name=l119 lab=VIN}
-T {sink replica, 1:1000} 440 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MRD L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+T {tracking replica, four 1 um fingers spread through the pass array, 1:250} 440 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 1800 0 0 {name=MRD L=2 W=16 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l120 lab=SNK}
 C {lab_pin.sym} 780 1800 0 0 {name=l121 lab=SNK}
 C {lab_pin.sym} 820 1830 0 1 {name=l122 lab=VSS}
 C {lab_pin.sym} 820 1800 0 1 {name=l123 lab=VSS}
 T {sink replica diode, L=2 so the sinks keep their ratio at high VIN} 840 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 1800 0 0 {name=MSP L=2 W=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 1770 0 1 {name=l124 lab=PG}
+C {lab_pin.sym} 1220 1770 0 1 {name=l124 lab=TRK}
 C {lab_pin.sym} 1180 1800 0 0 {name=l125 lab=SNK}
 C {lab_pin.sym} 1220 1830 0 1 {name=l126 lab=VSS}
 C {lab_pin.sym} 1220 1800 0 1 {name=l127 lab=VSS}
-T {tracking sink, 5x replica, first of two units} 1240 1840 0 0 0.2 0.2 {}
+T {tracking sink, 2.5x MRD, first of two units} 1240 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 1800 0 0 {name=MRS L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l128 lab=SNK}
 C {lab_pin.sym} 1580 1800 0 0 {name=l129 lab=STOP}
@@ -216,7 +216,7 @@ T {sink cut in shutdown} 1640 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1800 0 0 {name=CSK1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1770 0 1 {name=l132 lab=SNK}
 C {lab_pin.sym} 2000 1830 0 1 {name=l133 lab=VSS}
-T {tracking filter, keeps it out of the loop band} 2040 1840 0 0 0.2 0.2 {}
+T {tracking filter, eight units, keeps it out of the loop band} 2040 1840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 1800 0 0 {name=CSK2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 1770 0 1 {name=l134 lab=SNK}
 C {lab_pin.sym} 2400 1830 0 1 {name=l135 lab=VSS}
@@ -250,7 +250,7 @@ C {lab_pin.sym} 1220 2070 0 1 {name=l152 lab=VCG}
 C {lab_pin.sym} 1180 2100 0 0 {name=l153 lab=SNK}
 C {lab_pin.sym} 1220 2130 0 1 {name=l154 lab=VSS}
 C {lab_pin.sym} 1220 2100 0 1 {name=l155 lab=VSS}
-T {diode current equals replica current, matched to MRD} 1240 2140 0 0 0.2 0.2 {}
+T {a quarter of MRD, the current of one replica finger per MCD} 1240 2140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 2100 0 0 {name=ML L=2 W=35 nf=7 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 1 {name=l156 lab=VOUT}
 C {lab_pin.sym} 1580 2100 0 0 {name=l157 lab=NB}
@@ -415,11 +415,11 @@ C {lab_pin.sym} 1200 3270 0 1 {name=l255 lab=FB}
 C {lab_pin.sym} 1200 3330 0 1 {name=l256 lab=VSS}
 T {wire load estimate} 1240 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3300 0 0 {name=MSP2 L=2 W=20 nf=4 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 3270 0 1 {name=l257 lab=PG}
+C {lab_pin.sym} 1620 3270 0 1 {name=l257 lab=TRK}
 C {lab_pin.sym} 1580 3300 0 0 {name=l258 lab=SNK}
 C {lab_pin.sym} 1620 3330 0 1 {name=l259 lab=VSS}
 C {lab_pin.sym} 1620 3300 0 1 {name=l260 lab=VSS}
-T {second tracking sink unit, 10x in all for a fast gate} 1640 3340 0 0 0.2 0.2 {}
+T {second tracking sink unit, 1:100 of the pass in all for a fast gate} 1640 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3300 0 0 {name=CFF2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 3270 0 1 {name=l261 lab=VOUT}
 C {lab_pin.sym} 2000 3330 0 1 {name=l262 lab=FB}
@@ -444,3 +444,144 @@ C {lab_pin.sym} 1980 3500 0 0 {name=l909 lab=PB}
 C {lab_pin.sym} 2020 3530 0 1 {name=l910 lab=TB}
 C {lab_pin.sym} 2020 3500 0 1 {name=l911 lab=VIN}
 T {half PB unit, 5 uA} 2040 3540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3800 0 0 {name=CSK3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 3770 0 1 {name=l1000 lab=SNK}
+C {lab_pin.sym} 0 3830 0 1 {name=l1001 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3800 0 0 {name=CSK4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 3770 0 1 {name=l1002 lab=SNK}
+C {lab_pin.sym} 400 3830 0 1 {name=l1003 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 3800 0 0 {name=CSK5 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 3770 0 1 {name=l1004 lab=SNK}
+C {lab_pin.sym} 800 3830 0 1 {name=l1005 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 3800 0 0 {name=CSK6 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 3770 0 1 {name=l1006 lab=SNK}
+C {lab_pin.sym} 1200 3830 0 1 {name=l1007 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 3800 0 0 {name=CSK7 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 3770 0 1 {name=l1008 lab=SNK}
+C {lab_pin.sym} 1600 3830 0 1 {name=l1009 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 3800 0 0 {name=CSK8 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 3770 0 1 {name=l1010 lab=SNK}
+C {lab_pin.sym} 2000 3830 0 1 {name=l1011 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2400 3800 0 0 {name=MCT L=0.5 W=40 nf=4 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 3770 0 1 {name=l1012 lab=RD2}
+C {lab_pin.sym} 2380 3800 0 0 {name=l1013 lab=VCG}
+C {lab_pin.sym} 2420 3830 0 1 {name=l1014 lab=SNK}
+C {lab_pin.sym} 2420 3800 0 1 {name=l1015 lab=RD2}
+T {tracking replica cascode, four times MCD at four times its current, holds RD2 at VOUT} 2440 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 3800 0 0 {name=MSPE L=0.5 W=20 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 3770 0 1 {name=l1016 lab=PG}
+C {lab_pin.sym} 2780 3800 0 0 {name=l1017 lab=TEN}
+C {lab_pin.sym} 2820 3830 0 1 {name=l1018 lab=TRK}
+C {lab_pin.sym} 2820 3800 0 1 {name=l1019 lab=VSS}
+T {tracking sink enable, open while the start current flows} 2840 3840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4100 0 0 {name=MFB L=2 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4070 0 1 {name=l1020 lab=VIN}
+C {lab_pin.sym} -20 4100 0 0 {name=l1021 lab=PB}
+C {lab_pin.sym} 20 4130 0 1 {name=l1022 lab=FLG}
+C {lab_pin.sym} 20 4100 0 1 {name=l1023 lab=VIN}
+T {fictive load reference, 2 uA} 40 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4100 0 0 {name=MFD L=2 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 4070 0 1 {name=l1024 lab=FLG}
+C {lab_pin.sym} 380 4100 0 0 {name=l1025 lab=FLG}
+C {lab_pin.sym} 420 4130 0 1 {name=l1026 lab=VSS}
+C {lab_pin.sym} 420 4100 0 1 {name=l1027 lab=VSS}
+T {fictive load diode} 440 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4100 0 0 {name=MFS L=2 W=4 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 4070 0 1 {name=l1028 lab=FLG}
+C {lab_pin.sym} 780 4100 0 0 {name=l1029 lab=SNK}
+C {lab_pin.sym} 820 4130 0 1 {name=l1030 lab=VSS}
+C {lab_pin.sym} 820 4100 0 1 {name=l1031 lab=VSS}
+T {takes 1:1000 of the pass current from the reference} 840 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 4100 0 0 {name=MFL L=2 W=100 nf=20 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 4070 0 1 {name=l1032 lab=VOUT}
+C {lab_pin.sym} 1180 4100 0 0 {name=l1033 lab=FLG}
+C {lab_pin.sym} 1220 4130 0 1 {name=l1034 lab=VSS}
+C {lab_pin.sym} 1220 4100 0 1 {name=l1035 lab=VSS}
+T {fictive load, 100 times MFD, off above about 2 mA} 1240 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 4100 0 0 {name=RSS1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1600 4070 0 1 {name=l1036 lab=VIN}
+C {lab_pin.sym} 1600 4130 0 1 {name=l1037 lab=SSR1}
+C {lab_pin.sym} 1580 4100 0 0 {name=l1038 lab=VSS}
+T {start sink degeneration, four RMI units} 1640 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 4100 0 0 {name=RSS2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2000 4070 0 1 {name=l1039 lab=SSR1}
+C {lab_pin.sym} 2000 4130 0 1 {name=l1040 lab=SSR2}
+C {lab_pin.sym} 1980 4100 0 0 {name=l1041 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 4100 0 0 {name=RSS3 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2400 4070 0 1 {name=l1042 lab=SSR2}
+C {lab_pin.sym} 2400 4130 0 1 {name=l1043 lab=SSR3}
+C {lab_pin.sym} 2380 4100 0 0 {name=l1044 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 2800 4100 0 0 {name=RSS4 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2800 4070 0 1 {name=l1045 lab=SSR3}
+C {lab_pin.sym} 2800 4130 0 1 {name=l1046 lab=SSS}
+C {lab_pin.sym} 2780 4100 0 0 {name=l1047 lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 4400 0 0 {name=MSS L=2 W=5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 4370 0 1 {name=l1048 lab=SSS}
+C {lab_pin.sym} -20 4400 0 0 {name=l1049 lab=SSG}
+C {lab_pin.sym} 20 4430 0 1 {name=l1050 lab=STD}
+C {lab_pin.sym} 20 4400 0 1 {name=l1051 lab=VIN}
+T {start current, a quarter of MI} 40 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4400 0 0 {name=MSTD L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 4370 0 1 {name=l1052 lab=STD}
+C {lab_pin.sym} 380 4400 0 0 {name=l1053 lab=STD}
+C {lab_pin.sym} 420 4430 0 1 {name=l1054 lab=VSS}
+C {lab_pin.sym} 420 4400 0 1 {name=l1055 lab=VSS}
+T {start current diode} 440 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 4400 0 0 {name=MSK L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 4370 0 1 {name=l1056 lab=SKS}
+C {lab_pin.sym} 780 4400 0 0 {name=l1057 lab=STD}
+C {lab_pin.sym} 820 4430 0 1 {name=l1058 lab=VSS}
+C {lab_pin.sym} 820 4400 0 1 {name=l1059 lab=VSS}
+T {start sink on the pass gate} 840 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1200 4400 0 0 {name=MSKE L=0.5 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 4370 0 1 {name=l1060 lab=PG}
+C {lab_pin.sym} 1180 4400 0 0 {name=l1061 lab=RUN}
+C {lab_pin.sym} 1220 4430 0 1 {name=l1062 lab=SKS}
+C {lab_pin.sym} 1220 4400 0 1 {name=l1063 lab=VSS}
+T {start sink cut with RUN} 1240 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1600 4400 0 0 {name=MTU L=2 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 4370 0 1 {name=l1064 lab=VIN}
+C {lab_pin.sym} 1580 4400 0 0 {name=l1065 lab=PB}
+C {lab_pin.sym} 1620 4430 0 1 {name=l1066 lab=TEN}
+C {lab_pin.sym} 1620 4400 0 1 {name=l1067 lab=VIN}
+T {tracking enable pull-up, 0.5 uA} 1640 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 4400 0 0 {name=MTH L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2020 4370 0 1 {name=l1068 lab=TEN}
+C {lab_pin.sym} 1980 4400 0 0 {name=l1069 lab=STD}
+C {lab_pin.sym} 2020 4430 0 1 {name=l1070 lab=THS}
+C {lab_pin.sym} 2020 4400 0 1 {name=l1071 lab=VSS}
+T {holds the tracking sink off while the start current exceeds MTU} 2040 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 4400 0 0 {name=MTS L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2420 4370 0 1 {name=l1072 lab=THS}
+C {lab_pin.sym} 2380 4400 0 0 {name=l1073 lab=RUN}
+C {lab_pin.sym} 2420 4430 0 1 {name=l1074 lab=VSS}
+C {lab_pin.sym} 2420 4400 0 1 {name=l1075 lab=VSS}
+T {hold-off acts only while RUN is high, so that at turn-off the tracking sink fades with SNK} 2440 4440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4700 0 0 {name=MTO L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 4670 0 1 {name=l1084 lab=TB}
+C {lab_pin.sym} 380 4700 0 0 {name=l1085 lab=TOFF}
+C {lab_pin.sym} 420 4730 0 1 {name=l1086 lab=VSS}
+C {lab_pin.sym} 420 4700 0 1 {name=l1087 lab=VSS}
+T {holds the OTA tail off until the pass is enabled, and lets it run about 2 us after turn-off} 440 4740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 4700 0 0 {name=MMO L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 4670 0 1 {name=l1088 lab=VIN}
+C {lab_pin.sym} 780 4700 0 0 {name=l1089 lab=RUN}
+C {lab_pin.sym} 820 4730 0 1 {name=l1090 lab=MIR}
+C {lab_pin.sym} 820 4700 0 1 {name=l1091 lab=VIN}
+T {mirror off with the tail, so that M4 does not kick OTO up at turn-off} 840 4740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 4700 0 0 {name=MTP L=20 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1220 4670 0 1 {name=l1092 lab=VIN}
+C {lab_pin.sym} 1180 4700 0 0 {name=l1093 lab=RUN}
+C {lab_pin.sym} 1220 4730 0 1 {name=l1094 lab=TOFF}
+C {lab_pin.sym} 1220 4700 0 1 {name=l1095 lab=VIN}
+T {slow tail-off ramp, a few hundred nA} 1240 4740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 4700 0 0 {name=MTN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1620 4670 0 1 {name=l1096 lab=TOFF}
+C {lab_pin.sym} 1580 4700 0 0 {name=l1097 lab=RUN}
+C {lab_pin.sym} 1620 4730 0 1 {name=l1098 lab=VSS}
+C {lab_pin.sym} 1620 4700 0 1 {name=l1099 lab=VSS}
+T {tail on at once with RUN} 1640 4740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 4700 0 0 {name=CTO model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4670 0 1 {name=l1100 lab=TOFF}
+C {lab_pin.sym} 2000 4730 0 1 {name=l1101 lab=VSS}
+T {tail-off delay} 2040 4740 0 0 0.2 0.2 {}

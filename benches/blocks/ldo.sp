@@ -1,7 +1,8 @@
 LDO block testbench
-.include ../../build/models/tt.spice
+* LDO_CORNER names the models and temperature, for example LDO_CORNER=corners/fs_27.spice
+* (fs and sf models come from make build/models/fs.spice and build/models/sf.spice)
+.include $LDO_CORNER
 .include ../../build/xschem/ldo.spice
-.temp 27
 
 * the kit's ngspice set-up bins transistors by finger width
 .option wnflag=1
@@ -87,6 +88,14 @@ echo "rp_ratio_12ma_0ma = $&rp_ratio_12ma_0ma"
 echo "tail_headroom_12ma_0ma = $&tail_headroom_12ma_0ma"
 echo "mirror_headroom_12ma_0ma = $&mirror_headroom_12ma_0ma"
 echo "swm_below_vin_12ma_0ma = $&swm_below_vin_12ma_0ma"
+let pass_over_tracking_12ma_0ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_12ma_0ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_12ma_0ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_12ma_0ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_12ma_0ma = $&pass_over_tracking_12ma_0ma"
+echo "pass_over_sense_12ma_0ma = $&pass_over_sense_12ma_0ma"
+echo "fictive_ua_12ma_0ma = $&fictive_ua_12ma_0ma"
+echo "follower_ua_12ma_0ma = $&follower_ua_12ma_0ma"
 
 alter @viin[dc] = 12m
 alter rload = 360
@@ -115,6 +124,14 @@ echo "rp_ratio_12ma_5ma = $&rp_ratio_12ma_5ma"
 echo "tail_headroom_12ma_5ma = $&tail_headroom_12ma_5ma"
 echo "mirror_headroom_12ma_5ma = $&mirror_headroom_12ma_5ma"
 echo "swm_below_vin_12ma_5ma = $&swm_below_vin_12ma_5ma"
+let pass_over_tracking_12ma_5ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_12ma_5ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_12ma_5ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_12ma_5ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_12ma_5ma = $&pass_over_tracking_12ma_5ma"
+echo "pass_over_sense_12ma_5ma = $&pass_over_sense_12ma_5ma"
+echo "fictive_ua_12ma_5ma = $&fictive_ua_12ma_5ma"
+echo "follower_ua_12ma_5ma = $&follower_ua_12ma_5ma"
 
 alter @viin[dc] = 12m
 alter rload = 180
@@ -143,6 +160,14 @@ echo "rp_ratio_12ma_10ma = $&rp_ratio_12ma_10ma"
 echo "tail_headroom_12ma_10ma = $&tail_headroom_12ma_10ma"
 echo "mirror_headroom_12ma_10ma = $&mirror_headroom_12ma_10ma"
 echo "swm_below_vin_12ma_10ma = $&swm_below_vin_12ma_10ma"
+let pass_over_tracking_12ma_10ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_12ma_10ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_12ma_10ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_12ma_10ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_12ma_10ma = $&pass_over_tracking_12ma_10ma"
+echo "pass_over_sense_12ma_10ma = $&pass_over_sense_12ma_10ma"
+echo "fictive_ua_12ma_10ma = $&fictive_ua_12ma_10ma"
+echo "follower_ua_12ma_10ma = $&follower_ua_12ma_10ma"
 
 alter @viin[dc] = 4m
 alter rload = 900
@@ -171,6 +196,14 @@ echo "rp_ratio_4ma_2ma = $&rp_ratio_4ma_2ma"
 echo "tail_headroom_4ma_2ma = $&tail_headroom_4ma_2ma"
 echo "mirror_headroom_4ma_2ma = $&mirror_headroom_4ma_2ma"
 echo "swm_below_vin_4ma_2ma = $&swm_below_vin_4ma_2ma"
+let pass_over_tracking_4ma_2ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_4ma_2ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_4ma_2ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_4ma_2ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_4ma_2ma = $&pass_over_tracking_4ma_2ma"
+echo "pass_over_sense_4ma_2ma = $&pass_over_sense_4ma_2ma"
+echo "fictive_ua_4ma_2ma = $&fictive_ua_4ma_2ma"
+echo "follower_ua_4ma_2ma = $&follower_ua_4ma_2ma"
 
 alter @viin[dc] = 2.7m
 alter rload = 900
@@ -199,6 +232,14 @@ echo "rp_ratio_2p7ma_2ma = $&rp_ratio_2p7ma_2ma"
 echo "tail_headroom_2p7ma_2ma = $&tail_headroom_2p7ma_2ma"
 echo "mirror_headroom_2p7ma_2ma = $&mirror_headroom_2p7ma_2ma"
 echo "swm_below_vin_2p7ma_2ma = $&swm_below_vin_2p7ma_2ma"
+let pass_over_tracking_2p7ma_2ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_2p7ma_2ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_2p7ma_2ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_2p7ma_2ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_2p7ma_2ma = $&pass_over_tracking_2p7ma_2ma"
+echo "pass_over_sense_2p7ma_2ma = $&pass_over_sense_2p7ma_2ma"
+echo "fictive_ua_2p7ma_2ma = $&fictive_ua_2p7ma_2ma"
+echo "follower_ua_2p7ma_2ma = $&follower_ua_2p7ma_2ma"
 
 alter @viin[dc] = 16m
 alter rload = 1g
@@ -227,6 +268,14 @@ echo "rp_ratio_16ma_0ma = $&rp_ratio_16ma_0ma"
 echo "tail_headroom_16ma_0ma = $&tail_headroom_16ma_0ma"
 echo "mirror_headroom_16ma_0ma = $&mirror_headroom_16ma_0ma"
 echo "swm_below_vin_16ma_0ma = $&swm_below_vin_16ma_0ma"
+let pass_over_tracking_16ma_0ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+let pass_over_sense_16ma_0ma = @m.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id]/@m.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
+let fictive_ua_16ma_0ma = @m.xldo.xmfl.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+let follower_ua_16ma_0ma = @m.xldo.xmf.msky130_fd_pr__nfet_g5v0d10v5[id]*1e6
+echo "pass_over_tracking_16ma_0ma = $&pass_over_tracking_16ma_0ma"
+echo "pass_over_sense_16ma_0ma = $&pass_over_sense_16ma_0ma"
+echo "fictive_ua_16ma_0ma = $&fictive_ua_16ma_0ma"
+echo "follower_ua_16ma_0ma = $&follower_ua_16ma_0ma"
 
 * output resistance from 1 to 9 mA
 alter @viin[dc] = 12m
@@ -263,6 +312,10 @@ echo "pm_deg_2n2_0ma = $&pm_deg_2n2_0ma"
 echo "fc_mhz_2n2_0ma = $&fc_mhz_2n2_0ma"
 echo "fnext_mhz_2n2_0ma = $&fnext_mhz_2n2_0ma"
 echo "loopgain_dc_2n2_0ma = $&loopgain_dc_2n2_0ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_2n2_0ma = tmag gt 1
+let pm_below_2n2_0ma = vecmin(above_2n2_0ma*(180 + tph) + (1 - above_2n2_0ma)*1000)
+echo "pm_below_deg_2n2_0ma = $&pm_below_2n2_0ma"
 set pm_least = "$&pm_deg_2n2_0ma"
 
 alter cout = 2.2n
@@ -291,6 +344,10 @@ echo "pm_deg_2n2_2ma = $&pm_deg_2n2_2ma"
 echo "fc_mhz_2n2_2ma = $&fc_mhz_2n2_2ma"
 echo "fnext_mhz_2n2_2ma = $&fnext_mhz_2n2_2ma"
 echo "loopgain_dc_2n2_2ma = $&loopgain_dc_2n2_2ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_2n2_2ma = tmag gt 1
+let pm_below_2n2_2ma = vecmin(above_2n2_2ma*(180 + tph) + (1 - above_2n2_2ma)*1000)
+echo "pm_below_deg_2n2_2ma = $&pm_below_2n2_2ma"
 let pm_so_far = $pm_least
 if pm_deg_2n2_2ma < pm_so_far
   set pm_least = "$&pm_deg_2n2_2ma"
@@ -322,6 +379,10 @@ echo "pm_deg_2n2_10ma = $&pm_deg_2n2_10ma"
 echo "fc_mhz_2n2_10ma = $&fc_mhz_2n2_10ma"
 echo "fnext_mhz_2n2_10ma = $&fnext_mhz_2n2_10ma"
 echo "loopgain_dc_2n2_10ma = $&loopgain_dc_2n2_10ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_2n2_10ma = tmag gt 1
+let pm_below_2n2_10ma = vecmin(above_2n2_10ma*(180 + tph) + (1 - above_2n2_10ma)*1000)
+echo "pm_below_deg_2n2_10ma = $&pm_below_2n2_10ma"
 let pm_so_far = $pm_least
 if pm_deg_2n2_10ma < pm_so_far
   set pm_least = "$&pm_deg_2n2_10ma"
@@ -353,6 +414,10 @@ echo "pm_deg_4n7_0ma = $&pm_deg_4n7_0ma"
 echo "fc_mhz_4n7_0ma = $&fc_mhz_4n7_0ma"
 echo "fnext_mhz_4n7_0ma = $&fnext_mhz_4n7_0ma"
 echo "loopgain_dc_4n7_0ma = $&loopgain_dc_4n7_0ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_4n7_0ma = tmag gt 1
+let pm_below_4n7_0ma = vecmin(above_4n7_0ma*(180 + tph) + (1 - above_4n7_0ma)*1000)
+echo "pm_below_deg_4n7_0ma = $&pm_below_4n7_0ma"
 let pm_so_far = $pm_least
 if pm_deg_4n7_0ma < pm_so_far
   set pm_least = "$&pm_deg_4n7_0ma"
@@ -384,6 +449,10 @@ echo "pm_deg_4n7_2ma = $&pm_deg_4n7_2ma"
 echo "fc_mhz_4n7_2ma = $&fc_mhz_4n7_2ma"
 echo "fnext_mhz_4n7_2ma = $&fnext_mhz_4n7_2ma"
 echo "loopgain_dc_4n7_2ma = $&loopgain_dc_4n7_2ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_4n7_2ma = tmag gt 1
+let pm_below_4n7_2ma = vecmin(above_4n7_2ma*(180 + tph) + (1 - above_4n7_2ma)*1000)
+echo "pm_below_deg_4n7_2ma = $&pm_below_4n7_2ma"
 let pm_so_far = $pm_least
 if pm_deg_4n7_2ma < pm_so_far
   set pm_least = "$&pm_deg_4n7_2ma"
@@ -415,6 +484,10 @@ echo "pm_deg_4n7_10ma = $&pm_deg_4n7_10ma"
 echo "fc_mhz_4n7_10ma = $&fc_mhz_4n7_10ma"
 echo "fnext_mhz_4n7_10ma = $&fnext_mhz_4n7_10ma"
 echo "loopgain_dc_4n7_10ma = $&loopgain_dc_4n7_10ma"
+* least margin wherever the loop gain is above one, below the crossover too
+let above_4n7_10ma = tmag gt 1
+let pm_below_4n7_10ma = vecmin(above_4n7_10ma*(180 + tph) + (1 - above_4n7_10ma)*1000)
+echo "pm_below_deg_4n7_10ma = $&pm_below_4n7_10ma"
 let pm_so_far = $pm_least
 if pm_deg_4n7_10ma < pm_so_far
   set pm_least = "$&pm_deg_4n7_10ma"

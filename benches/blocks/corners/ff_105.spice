@@ -1,0 +1,2 @@
+.include ../../build/models/ff.spice
+.temp 105

@@ -1,0 +1,2 @@
+.include ../../build/models/fs.spice
+.temp 27

@@ -1,0 +1,2 @@
+.include ../../build/models/sf.spice
+.temp 27

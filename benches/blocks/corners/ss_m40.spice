@@ -1,0 +1,2 @@
+.include ../../build/models/ss.spice
+.temp -40

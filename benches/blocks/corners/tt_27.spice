@@ -1,0 +1,2 @@
+.include ../../build/models/tt.spice
+.temp 27
