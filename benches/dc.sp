@@ -18,6 +18,8 @@ rload vout 0 {rload}
 xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) i(vss) i(vssp) v(xdut.vddl) v(xdut.rdy) v(xdut.pass_en) v(xdut.xanalog.x) v(us) v(tripped) v(xdut.xanalog.xldo.oto) v(xdut.xanalog.xldo.tail)
+.save @m.xdut.xanalog.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xdut.xanalog.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id]
+.save @m.xdut.xanalog.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id]
 .tran {50n/stepdiv} 40u uic
 
 .meas tran vout avg v(vout) from=36u to=40u
@@ -35,6 +37,15 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran vddl_swing_mv param='(vddl_max - vddl_min) * 1e3'
 .meas tran x_error_mv avg par('(v(xdut.xanalog.x) - v(vofs)) * 1e3') from=36u to=40u
 .meas tran vin_peak max v(vin)
+.meas tran vout_peak max v(vout)
+.meas tran vin_min_after_en min v(vin) from={ten} to=40u
 .meas tran ota_ceiling_mv avg par('(v(vin) - v(xdut.xanalog.xldo.oto)) * 1e3') from=36u to=40u
 .meas tran ota_floor_mv avg par('(v(xdut.xanalog.xldo.oto) - v(xdut.xanalog.xldo.tail)) * 1e3') from=36u to=40u
+
+* pass current over each replica's, design values 250 (tracking) and 100 (sense)
+.meas tran pass_amps avg @m.xdut.xanalog.xldo.xmp.msky130_fd_pr__pfet_g5v0d10v5[id] from=36u to=40u
+.meas tran tracking_amps avg @m.xdut.xanalog.xldo.xmr2.msky130_fd_pr__pfet_g5v0d10v5[id] from=36u to=40u
+.meas tran sense_amps avg @m.xdut.xanalog.xldo.xmrp.msky130_fd_pr__pfet_g5v0d10v5[id] from=36u to=40u
+.meas tran pass_over_tracking param='pass_amps / tracking_amps'
+.meas tran pass_over_sense param='pass_amps / sense_amps'
 .end

@@ -21,5 +21,8 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran settle_us param='abs(vout_end - 1.8) < 0.036 ? band_entry * 1e6 : 1e3'
 .meas tran vin_peak max v(vin)
 .meas tran vin_low min v(vin) from=20u to=70u
+.meas tran vout_peak max v(vout)
+.meas tran vin_min_after_en min v(vin) from={ten} to=70u
+.meas tran vout_before_en max v(vout) from=0 to={ten}
 .meas tran rdy_us when v(xdut.rdy)=0.7 rise=1
 .end
