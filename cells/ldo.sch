@@ -548,40 +548,18 @@ T {tracking enable pull-up, 0.5 uA} 1640 4440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2000 4400 0 0 {name=MTH L=2 W=2 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2020 4370 0 1 {name=l1068 lab=TEN}
 C {lab_pin.sym} 1980 4400 0 0 {name=l1069 lab=STD}
-C {lab_pin.sym} 2020 4430 0 1 {name=l1070 lab=THS}
+C {lab_pin.sym} 2020 4430 0 1 {name=l1070 lab=VSS}
 C {lab_pin.sym} 2020 4400 0 1 {name=l1071 lab=VSS}
 T {holds the tracking sink off while the start current exceeds MTU} 2040 4440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 4400 0 0 {name=MTS L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 2420 4370 0 1 {name=l1072 lab=THS}
-C {lab_pin.sym} 2380 4400 0 0 {name=l1073 lab=RUN}
+C {lab_pin.sym} 2420 4370 0 1 {name=l1072 lab=TEN}
+C {lab_pin.sym} 2380 4400 0 0 {name=l1073 lab=STOP}
 C {lab_pin.sym} 2420 4430 0 1 {name=l1074 lab=VSS}
 C {lab_pin.sym} 2420 4400 0 1 {name=l1075 lab=VSS}
-T {hold-off acts only while RUN is high, so that at turn-off the tracking sink fades with SNK} 2440 4440 0 0 0.2 0.2 {}
+T {tracking enable low in shutdown} 2440 4440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 4700 0 0 {name=MTO L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 4670 0 1 {name=l1084 lab=TB}
-C {lab_pin.sym} 380 4700 0 0 {name=l1085 lab=TOFF}
+C {lab_pin.sym} 380 4700 0 0 {name=l1085 lab=STOP}
 C {lab_pin.sym} 420 4730 0 1 {name=l1086 lab=VSS}
 C {lab_pin.sym} 420 4700 0 1 {name=l1087 lab=VSS}
-T {holds the OTA tail off until the pass is enabled, and lets it run about 2 us after turn-off} 440 4740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 800 4700 0 0 {name=MMO L=0.5 W=1 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 820 4670 0 1 {name=l1088 lab=VIN}
-C {lab_pin.sym} 780 4700 0 0 {name=l1089 lab=RUN}
-C {lab_pin.sym} 820 4730 0 1 {name=l1090 lab=MIR}
-C {lab_pin.sym} 820 4700 0 1 {name=l1091 lab=VIN}
-T {mirror off with the tail, so that M4 does not kick OTO up at turn-off} 840 4740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 4700 0 0 {name=MTP L=20 W=0.5 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1220 4670 0 1 {name=l1092 lab=VIN}
-C {lab_pin.sym} 1180 4700 0 0 {name=l1093 lab=RUN}
-C {lab_pin.sym} 1220 4730 0 1 {name=l1094 lab=TOFF}
-C {lab_pin.sym} 1220 4700 0 1 {name=l1095 lab=VIN}
-T {slow tail-off ramp, a few hundred nA} 1240 4740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 4700 0 0 {name=MTN L=0.5 W=1 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 1620 4670 0 1 {name=l1096 lab=TOFF}
-C {lab_pin.sym} 1580 4700 0 0 {name=l1097 lab=RUN}
-C {lab_pin.sym} 1620 4730 0 1 {name=l1098 lab=VSS}
-C {lab_pin.sym} 1620 4700 0 1 {name=l1099 lab=VSS}
-T {tail on at once with RUN} 1640 4740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 4700 0 0 {name=CTO model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2000 4670 0 1 {name=l1100 lab=TOFF}
-C {lab_pin.sym} 2000 4730 0 1 {name=l1101 lab=VSS}
-T {tail-off delay} 2040 4740 0 0 0.2 0.2 {}
+T {holds the OTA tail off until the pass is enabled} 440 4740 0 0 0.2 0.2 {}
