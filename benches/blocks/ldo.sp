@@ -1,6 +1,8 @@
 LDO block testbench
-* LDO_CORNER names the models and temperature, for example LDO_CORNER=corners/fs_27.spice
-* (fs and sf models come from make build/models/fs.spice and build/models/sf.spice)
+* LDO_CORNER names the models and temperature, for example LDO_CORNER=corners/fs_27.spice,
+* run from this folder (make build/models/fs.spice and sf.spice first for the skewed corners).
+* The corner files are named apart from the model files, because ngspice's include search
+* would otherwise find the corner file again and recurse until it runs out of memory.
 .include $LDO_CORNER
 .include ../../build/xschem/ldo.spice
 
