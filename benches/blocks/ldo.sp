@@ -1,8 +1,8 @@
 LDO block testbench
 * LDO_CORNER names the models and temperature, for example LDO_CORNER=corners/fs_27.spice,
 * run from this folder (make build/models/fs.spice and sf.spice first for the skewed corners).
-* The corner files are named apart from the model files, because ngspice's include search
-* would otherwise find the corner file again and recurse until it runs out of memory.
+* The corner files are named apart from the model files: a corner file called fs.spice made
+* ngspice run out of memory on this machine, which looked like its include search recursing.
 .include $LDO_CORNER
 .include ../../build/xschem/ldo.spice
 
