@@ -158,7 +158,69 @@ Mirror output at the ceiling
    now sits at fast_hot, 4 mA in, no load, with 4.7 nF, because the lower RZ moves the lag
    zero toward that crossover, and the load step at fast_hot grew from 41.1 to 45.0 mV. A
    wider, shorter mirror (W=280 L=1) doubled the output resistance, and W=280 L=1.5 cost
-   3 deg at ss, -40 C, 10 mA. With no load fs still fails (see Open).
+   3 deg at ss, -40 C, 10 mA. With no load fs still failed (see the next entry).
+
+Output high at light load
+   At fs, 27 C and no load VOUT read 1.851 V at 4 mA in and 1.927 V at 16 mA (``make
+   crossings`` at commit 5a83996). The one-finger tracking replica MR2 drained into the diode
+   MRD near 0.9 V while the pass device's drain sat at VOUT, and in weak inversion it carried
+   1/122 of the pass current instead of 1/1000. The follower's sink was then ten times too
+   strong, and the OTA output ran into VIN. The tracking replica is now four 1 um fingers at
+   1:250 under its own cascode MCT, whose gate VCG holds its drain at VOUT as MCS does for the
+   sense replica, and MRD is four units wide, so the sink stays at 1:100 of the pass current.
+
+   A fictive load after Habib et al. (Shunt Regulator for the Serial Powering of the ATLAS
+   CMOS Pixel Detector Modules, Section II) keeps the pass device out of deep subthreshold.
+   MFB feeds 2 uA from PB into the diode MFD, MFS takes 1/1000 of the pass current away from
+   it, and MFL mirrors the rest a hundredfold from VOUT. That is about 250 uA with no load,
+   and nothing above about 2 mA of load, so the quiescent current at 10 mA load stays within
+   the iq row (716 against 695 uA before, tt, 12 mA in). With no load it is 723 uA.
+
+   On the whole regulator (``signoff sim``, extracted core, cells of commit 8a3cd19) fs with
+   no load gives 1.8205 and 1.8329 V at 4 and 16 mA, and dc prints the ratios of the pass
+   current to the tracking and sense replicas (design values 250 and 100) as 249.4 and 99.9
+   at tt, 228 and 96.3 at fs, and 273 and 103.6 at sf. At fs, 16 mA and no load the OTA
+   output still sits only 91 mV under VIN, against the 110 mV that the plan budgets, and VOUT
+   is 3 mV inside its limit, so that case stays in ``signoff/pending``. Three trials fell
+   short there. A 2 uA pull-up on PG, meant to lower the follower's current, let the operating
+   point land with the pass off (VOUT 0 V) at tt, ff and ss. MF at 750 um gave 22 mV more
+   headroom but 41.1 deg at ss, -40 C, 10 mA (block testbench). A 2.3 uA fictive reference
+   gave 6 mV for 68 uA more quiescent current.
+
+Tracking replica of four fingers
+   Four fingers moved the pole at SNK up fourfold, and the block testbench at ss, -40 C,
+   10 mA and 2.2 nF fell from 47.4 to 40.5 deg. Eight MIM units on SNK (CSK1 to CSK8) put the
+   pole back: 46.7 deg there, and 46.5 deg on the whole regulator at slow_cold, 16 mA.
+
+Pass gate runaway in the soft start
+   In the crossing's dc run at ss, -40 C, high resistors and capacitors, 4 mA in and 2 mA load
+   the pass device turned fully on during the soft start (``make crossings`` at commit
+   5a83996). FB sat under VREF, so the OTA rested at its floor and the follower was off, and
+   PG was held only by its gate capacitance against the sinks. The tracking sink grew with the
+   pass current and pulled PG to 0 V, VIN fell from 2.54 to 1.63 V as the input capacitor
+   emptied into the output, US asserted, and VOUT overshot to 2.01 V.
+
+   Three changes mend it. The OTA tail is held off (MTO grounds TB) until PASS_EN rises. A
+   start sink (MSS, a quarter-size copy of MI on SSG, mirrored by MSTD and MSK) pulls about
+   5 uA from PG that decays with the soft start, and MSKE cuts it with RUN, so it never fights
+   the pull-up once PASS_EN falls. The tracking sink runs through MSPE, whose gate TEN is held
+   low while the start current exceeds MTU's 0.5 uA and in shutdown (MTS). The same run now
+   gives VOUT 1.8095 V with no overshoot and VIN at least 2.471 V after enable, and VOUT stays
+   under 6 mV before EN in ``startup`` (the step to 0.49 V before RDY is gone).
+
+   A first version held the tail off only until RDY. At ss_cold_rc_high FB passed VREF about
+   9 us after the bias started, so after RDY the OTA sat at its floor with the follower off,
+   the start sink pulled PG to 0 V, VIN fell to 1.30 V, VOUT peaked at 2.35 V and the module
+   tripped. Holding the tail off until PASS_EN fixed it.
+
+Faster turn-off with the tail held off
+   With the tail off in shutdown, OTO freezes and the follower's last current lifts PG at
+   once. The block testbench's turn-off went from 2.7 to 0.5 us, and the input peak of
+   shutdown event 2 at fast_hot (a persistent trip at 16 mA with 100 pF) rose from 4.87 to
+   5.34 V, within the 5.5 V row. A tail-off delayed by about 1.7 us with a mirror switch
+   brought event 0 down to 4.37 V, but in event 2 PASS_EN fell and rose again while VOUT was
+   low, the pass gate crashed to 0 V, VIN fell to 1.34 V and RDY dropped. The cause was not
+   traced, and the delay was taken out.
 
 Two loops at 100 pF
 -------------------
@@ -549,56 +611,45 @@ Open
 LDO margin at 10 mA load
    With the ten-finger pass replica the LDO's margin at 10 mA load fell from 50.05 deg (first
    cut) to 40.8 deg in ``stab_ldo`` at fast_hot, 16 mA, before the shunt cell's new returns and
-   the drawn core were merged. On the merged cells it came back to 46.1 deg, and after the
-   ceiling fix (see LDO) the least full-load margin is 47.5 deg at slow_cold, so the row is
-   met, thinly. The cause of the loss against the first cut has not been found.
-
-LDO at fs with no load
-   The ceiling fix (see LDO) mends fs with 2 mA of load, but with no load the OTA output still
-   reaches VIN. The block testbench gives VOUT 1.935 V at fs, 16 mA in (3.785 V before the fix),
-   and ``signoff sim`` dc of ``crossings/crossings.toml`` at fs, 16 mA, no load gave 3.251 V
-   before the fix and 1.927 V after. The tracking sink makes the follower current a fixed
-   share k of the pass current (about 2% at light load), so with both devices in weak inversion
-   the distance Vsg(MP) - Vgs(MF) no longer depends on the load. It is the threshold difference
-   plus n UT ln(W_MF / (k W_MP)), and at fs the threshold difference is about 0.2 V worse than
-   at tt. Another 150 mV would need W_MF / k about 50 times larger. A smaller k slows the pass
-   gate, whose pole sets the no-load margin with 2.2 nF, and a wider follower loads OTO. We
-   have not found a fix within the present architecture, and the case stands in
-   ``signoff/pending``. One candidate that has not been tried is a sink at VOUT that a copy of
-   the input pair's current switches on once FB runs about 15 mV over VREF, so that the
-   output is caught when the OTA runs out of range.
-
-LDO start at ss, -40 C, high resistors and capacitors
-   In the crossing's dc run at 4 mA in and 2 mA load the pass device turns fully on during
-   the soft start. From 12 to 16.3 us FB sits under VREF (1.07 V falling to 0.91 V, then
-   rising with VOUT), so the OTA output rests near its floor, and it is still below PG when FB
-   passes VREF, so the follower is off throughout. PG is then held by nothing but the gate
-   capacitance against the sinks. It drifts down from 2.03 V to 1.36 V over 5.5 us while the
-   pass current, and with it the tracking sink (SNK rising from 0 to 0.86 V), grows. Between
-   17.5 and 17.8 us PG falls to 0 V, VIN drops from 2.54 to 1.63 V as the input capacitor
-   empties into the output, US asserts, and VOUT overshoots to 2.01 V at 18.8 us before the
-   loop recovers. These figures come from ``signoff sim`` of ``crossings/crossings.toml``,
-   rerun from its run folder with a 20 ns step and the LDO's nodes saved. The LDO before the
-   change of Mirror output at the ceiling, put into the same run folder (50 ns step,
-   ``chgtol=1e-15``), showed the same fall of VIN (1.68 V at 16.45 us) without the overshoot.
-   The tracking sink, which grows with the pass current while the follower cannot hold PG,
-   looks like the cause, and a soft start that keeps FB over VREF from the start would keep
-   the loop in charge, but neither is tried or mended. At the sign-off corners the least VIN
-   after enable in ``startup`` is 2.41 V (slow_cold, 4 mA in, 100 pF), and no row judges
-   VOUT's peak during start-up.
-
-Output before RDY at start-up
-   In the datasheet's start-up run (tt, 12 mA ramped in 10 us, 4.7 nF on VIN and VOUT, 10 mA
-   load, schematic) VOUT rises to 0.49 V for about 3 us, from 4.5 to 7.2 us, while the bias
-   starts and before RDY, with the pass device not yet enabled. No row judges it. Its path
-   has not been traced, and the datasheet tells the integrator to hold the load in reset on
-   VOUT.
+   the drawn core were merged. On the merged cells it came back to 46.1 deg, after the ceiling
+   fix (see LDO) to 47.5 deg, and with the four-finger tracking replica it is 46.5 deg at
+   slow_cold, 16 mA (see LDO, Tracking replica of four fingers), so the row is met, thinly.
+   The cause of the loss against the first cut has not been found.
 
 LDO phase dip at no load
-   At fast_hot, 4 mA in and no load the LDO loop's phase comes within 9 deg of -180 deg at
-   38 kHz, where the loop gain is still 23 dB (datasheet loop-gain run at commit c0fac02). The
-   row's margin, 48.0 deg at 150 kHz with 4.7 nF, is met, but a larger output capacitor would
-   move the crossover toward the dip, so the datasheet limits VOUT's capacitor to 4.7 nF.
+   With no load the LDO loop has two poles near 20 kHz, the OTA output against the lag
+   capacitor and VOUT against its capacitor, and the lag zero near 170 kHz. Between them the
+   phase comes close to -180 deg while the loop gain is still 30 to 40 dB, so the loop is only
+   conditionally stable there, and an OTA that saturates (a load release, the start of the
+   soft start) drops its gain into that region. ``stab_ldo`` prints the least margin below
+   crossover as pm_below_fc_deg, and the row pm_ldo_below_crossover asks for 30 deg at
+   fast_hot with no load. It is missed and stands in ``signoff/pending``. Three attempts, each
+   on the LDO block testbench at ff, 105 C, 12 mA in, no load and 4.7 nF unless it says
+   otherwise:
+
+   ========================================================  ==============  ==============
+   Attempt                                                   Below           Full load,
+                                                             crossover       2.2 nF
+   ========================================================  ==============  ==============
+   Before the fictive load                                   17.8 deg        not run
+   1. Fictive load as a current sink, about 230 uA (built)   14.6 deg        52.7 deg
+   2. Fictive load referenced by a 200 kohm resistor from    23.2 deg        52.7 deg
+      VOUT, so its current follows VOUT, minimum load ML
+      removed
+   3. As 2, with the lag resistor RZ at 18 kohm              31.0 deg        37.7 deg
+   ========================================================  ==============  ==============
+
+   The built attempt 1 gives 7.2, 10.3 and 14.9 deg at 4, 12 and 16 mA in on the whole
+   regulator (``signoff sim`` stab_ldo at fast_hot, commit 8a3cd19, extracted core), and
+   15.4 deg at tt and 25.4 deg at slow_cold with 4 mA. A current sink adds almost no output
+   conductance, so it moves the output pole little. Attempt 2 lowers the output resistance by
+   the fictive current over VOUT less the reference diode's voltage, about 0.25 mS, which is
+   still too little, and attempt 3 buys the no-load phase with the full-load margin, which then
+   misses pm_ldo_full_load. A fix needs a lag zero that moves with the load, or a no-load output
+   conductance of a few mS, and neither fits in the present LDO without a new compensation
+   at full load. The margin at crossover itself rose with the fictive load, from 48.0 to
+   55.5 deg (pm_ldo, least over the corners). Note that a larger output capacitor moves the
+   crossover toward the dip, so the datasheet limits VOUT's capacitor to 4.7 nF.
 
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.07 to 5.90% in the CI
