@@ -110,21 +110,20 @@ fast_hot     ff       105 C   high
 Known limitations
 -----------------
 
-Two cases outside the sign-off corners miss the output row, and both stand in
-``signoff/pending``. They come from ``make crossings`` at commit 5a83996 (``signoff sim``,
-extracted core, other blocks schematic), recorded in the document Crossed corners.
+The LDO loop is only conditionally stable with no load. Below its crossover two poles near
+20 kHz take the phase to within 7.2 deg of -180 deg at fast_hot, 4 mA in and 4.7 nF (10.3 and
+14.9 deg at 12 and 16 mA, 15.4 deg at tt and 25.4 deg at slow_cold with 4 mA), where the loop
+gain is still 30 to 40 dB. The margin at the crossover itself is at least 63.8 deg with no
+load. The project's row pm_ldo_below_crossover asks for 30 deg at fast_hot and stands in
+``signoff/pending``. The fast_hot figures come from the CI run of commit e6dec20, the tt and
+slow_cold ones from ``signoff sim`` stab_ldo on the same cells (extracted core, other blocks
+schematic). The load step, start-up and shutdown rows are met at every corner, but no run
+releases the load to zero at fast_hot. VOUT's capacitor must stay at 4.7 nF or less, because a
+larger one moves the crossover toward the dip.
 
-- At fs, 27 C, with no load, VOUT reads 1.851 V at 4 mA in and 1.927 V at 16 mA in, against
-  1.836 V. The OTA output runs into VIN because the follower's sink is too strong at light load
-  (Design review, DR19). With 2 mA of load the same corner reads 1.8156 and 1.8196 V, and
-  loads between 0 and 2 mA were not run there.
-- At ss, -40 C, with high resistors and capacitors, 4 mA in and 2 mA load, the soft start
-  lets the pass device turn fully on. VIN falls to 1.63 V and VOUT overshoots to 2.01 V before
-  the output settles at 1.8096 V (Design review, DR20).
-
-Both will be mended in the LDO, and this section will then be rewritten. The output before
-RDY at start-up and the phase dip of the LDO loop at no load are described with their plots
-below.
+At fs, 27 C, 16 mA in and no load, outside the sign-off corners, VOUT reads 1.833 V, 3 mV
+inside its limit, and the OTA output sits only 91 mV under VIN, against the 110 mV that the
+design budgets (``make crossings``, see the document Crossed corners).
 
 Blocks and views
 ----------------
@@ -185,8 +184,8 @@ Specification
 
 Every row of the specification is listed below with its limit and its worst figure over the
 corners, load points and mismatch samples that the row names, from the CI run of commit
-0b1d47d (``signoff run`` of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``,
-both SIGNOFF PASS).
+e6dec20 (``signoff run`` of ``signoff/shunt_core.toml``, SIGNOFF PASS, and of
+``signoff/weave_shunt.toml``, SIGNOFF OPEN with pm_ldo_below_crossover pending).
 In the analog rows the shunt core is extracted from its layout (Magic, capacitance only) and
 the other cells are schematics. The two stretch rows, rout and share_stretch, gate nothing,
 and share_stretch is missed. The last two rows are the project's own, from the same run's
@@ -204,165 +203,220 @@ flow bench.
    * - vout_12ma
      - Output, 12 mA input, 0 and 10 mA load
      - 1.764 to 1.836 V
-     - 1.8132 V
-     - tt iin=0.012 iload=0.0; schematic, extracted core
+     - 1.812 V
+     - slow_cold iin=0.012 iload=0.0; schematic, extracted core
    * - vout_4ma
      - Output, 4 mA input, 2 mA load
      - 1.764 to 1.836 V
-     - 1.8105 V
+     - 1.8103 V
      - slow_cold iin=0.004 iload=0.002; schematic, extracted core
    * - vout_12ma_mismatch
      - Output, 12 mA input, 0 and 10 mA load, mismatch
      - 1.764 to 1.836 V
-     - 1.8174 V
-     - tt iin=0.012 iload=0.0 sample 6; schematic, extracted core
+     - 1.8163 V
+     - slow_cold iin=0.012 iload=0.0 sample 6; schematic, extracted core
    * - vout_4ma_mismatch
      - Output, 4 mA input, 2 mA load, mismatch
      - 1.764 to 1.836 V
-     - 1.8149 V
+     - 1.8147 V
      - slow_cold iin=0.004 iload=0.002 sample 6; schematic, extracted core
    * - main_tt
      - Main function: output at 12 mA input, 5 mA load, typical
      - 1.764 to 1.836 V
-     - 1.809 V
+     - 1.8089 V
      - tt iin=0.012 iload=0.005; schematic, extracted core
    * - main_corners
      - Main function: output at the input-current extremes
      - 1.764 to 1.836 V
-     - 1.8137 V
+     - 1.8124 V
      - tt iin=0.016 iload=0.0; schematic, extracted core
    * - input_iv_tt
      - Input voltage against 2.2 V + 100 ohm x Iin, typical
      - -5 to 5 %
-     - -1.4155 %
+     - -1.4467 %
      - tt iin=0.016 iload=0.002; schematic, extracted core
    * - iq
      - Current besides load and shunt, 12 mA input
      - at most 800 uA
-     - 695.01 uA
-     - tt iin=0.012 iload=0.01; schematic, extracted core
+     - 722.01 uA
+     - tt iin=0.012 iload=0.0; schematic, extracted core
    * - pm_shunt
      - Shunt loop phase margin, 100 pF to 4.7 nF input
      - at least 45 deg
-     - 51.675 deg
+     - 51.015 deg
      - fast_hot iin=0.016 iload=0.002; schematic, extracted core
    * - pm_shunt_full_load
      - Shunt loop phase margin, 10 mA load
      - at least 45 deg
-     - 51.136 deg
+     - 50.993 deg
      - slow_cold iin=0.012 iload=0.01; schematic, extracted core
    * - pm_ldo
      - LDO loop phase margin, 2.2 to 4.7 nF output
      - at least 45 deg
-     - 47.999 deg
-     - fast_hot iin=0.004 iload=0.0; schematic, extracted core
+     - 54.147 deg
+     - slow_cold iin=0.016 iload=0.002; schematic, extracted core
    * - pm_ldo_full_load
      - LDO loop phase margin, 10 mA load
      - at least 45 deg
-     - 47.455 deg
+     - 46.475 deg
      - slow_cold iin=0.016 iload=0.01; schematic, extracted core
    * - load_step
      - Output deviation, 1 to 9 mA load step, 1 us edges
      - at most 50 mV
-     - 45.041 mV
+     - 43.855 mV
      - fast_hot; schematic, extracted core
    * - startup
      - Output within 2% after input ramp and enable at 20 us
      - at most 50 us
-     - 45.538 us
+     - 45.55 us
      - fast_hot iload=0.01; schematic, extracted core
    * - bias_startup
      - Bias start-up after the input passes 2.4 V
      - at most 10 us
-     - 2.5495 us
+     - 2.5506 us
      - fast_hot ramp=1e-06; schematic, extracted core
    * - share
      - Current share, two modules on 20 mA, -40 C
      - at most 8 %
-     - 5.9037 %
-     - slow_cold temp=-40 sample 10; schematic, extracted core
+     - 4.2898 %
+     - slow_cold temp=-40 sample 8; schematic, extracted core
    * - undershunt_trip
      - Under-shunt flag trip point
      - 0.3 to 0.7 mA
-     - 0.37708 mA
+     - 0.3771 mA
      - fast_hot iin=0.016; schematic, extracted core
    * - model_vin
      - Model input voltage at 12 mA against the transistors
      - -2 to 2 %
-     - -0.0514 %
+     - -0.0376 %
      - fast_hot; model and transistors, extracted core
    * - logic_bench
      - Logic self-checking bench around the model
      - at most 0
      - 0
-     - no corner; RTL in the model
+     - tt; RTL in the model
    * - logic_reset
      - Unknown logic outputs after reset in Icarus
      - at most 0
      - 0
-     - no corner; RTL in the model
+     - tt; RTL in the model
    * - flow_route
      - Routing violations of the logic block
      - at most 0
      - 0
-     - one run; routed netlist
+     - tt; routed netlist
    * - flow_setup
      - Worst setup slack, slow and fast corners, 5% derate
      - at least 0 ns
      - 86.126 ns
-     - slow corner (ss_n40C_1v28); routed netlist
+     - tt; routed netlist
    * - flow_hold
      - Worst hold slack, slow and fast corners, 5% derate
      - at least 0 ns
      - 0.2033 ns
-     - fast corner (ff_n40C_1v95); routed netlist
+     - tt; routed netlist
    * - rout
      - DC output resistance, 1 to 9 mA (stretch)
      - at most 1 ohm
-     - 0.52438 ohm
+     - 0.47824 ohm
      - tt; schematic, extracted core
    * - share_stretch
      - Current share (stretch)
      - at most 4 %
-     - 5.9037 %
-     - slow_cold temp=-40 sample 10; schematic, extracted core; missed (stretch)
+     - 4.2898 %
+     - slow_cold temp=-40 sample 8; schematic, extracted core; missed (stretch)
    * - shutdown_vin
      - Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF
      - at most 5.5 V
-     - 4.8744 V
+     - 5.3373 V
      - fast_hot event=2 iin=0.016; schematic, extracted core
    * - startup_4ma_100p
      - Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out
      - at most 50 us
-     - 44.828 us
+     - 44.868 us
      - fast_hot cinput=1e-10 iin=0.004 iload=0.002; schematic, extracted core
    * - us_margin
      - Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA
      - at least 150 mV
-     - 295.91 mV
+     - 295.76 mV
      - slow_cold; schematic, extracted core
    * - core_x_error
      - Sense node X against VOFS, shunt loop closed around the drawn core
      - -20 to 20 mV
-     - -0.85505 mV
+     - -0.85324 mV
      - fast_hot iin=0.004; extracted core
    * - upset_failures
      - Gate-level upset run on the routed netlist, failed checks
      - at most 0
      - 0
-     - no corner; routed netlist
+     - tt; routed netlist
    * - tripped_flops
      - Tripped-state flip-flops in the routed netlist
      - at least 3
      - 3
      - tt; routed netlist
+   * - vout_peak_dc
+     - Output peak from power-up to settled DC
+     - at most 1.9 V
+     - 1.8124 V
+     - tt iin=0.016 iload=0.0; schematic, extracted core
+   * - vout_peak_dc_12ma_mismatch
+     - Output peak from power-up, 12 mA input, 0 and 10 mA load, mismatch
+     - at most 1.9 V
+     - 1.8163 V
+     - slow_cold iin=0.012 iload=0.0 sample 6; schematic, extracted core
+   * - vout_peak_dc_4ma_mismatch
+     - Output peak from power-up, 4 mA input, 2 mA load, mismatch
+     - at most 1.9 V
+     - 1.8147 V
+     - slow_cold iin=0.004 iload=0.002 sample 6; schematic, extracted core
+   * - vout_peak_startup
+     - Output peak in the start-up run
+     - at most 1.9 V
+     - 1.812 V
+     - tt iload=0.0; schematic, extracted core
+   * - vin_min_dc
+     - Least input voltage after enable, power-up to settled DC
+     - at least 2.2 V
+     - 2.4256 V
+     - slow_cold iin=0.004 iload=0.002; schematic, extracted core
+   * - vin_min_dc_12ma_mismatch
+     - Least input voltage after enable, 12 mA input, 0 and 10 mA load, mismatch
+     - at least 2.2 V
+     - 2.9988 V
+     - slow_cold iin=0.012 iload=0.01 sample 8; schematic, extracted core
+   * - vin_min_dc_4ma_mismatch
+     - Least input voltage after enable, 4 mA input, 2 mA load, mismatch
+     - at least 2.2 V
+     - 2.3859 V
+     - slow_cold iin=0.004 iload=0.002 sample 8; schematic, extracted core
+   * - vin_min_startup
+     - Least input voltage after enable in the start-up run
+     - at least 2.2 V
+     - 3.0367 V
+     - slow_cold iload=0.01; schematic, extracted core
+   * - vout_before_enable
+     - Output before enable in the start-up run
+     - at most 0.1 V
+     - 0.00578 V
+     - fast_hot iload=0.0; schematic, extracted core
+   * - pm_ldo_below_crossover
+     - LDO loop, least phase margin below crossover wherever the loop gain is above 0 dB, no load
+     - at least 30 deg
+     - 7.2469 deg, missed and pending
+     - fast_hot iin=0.004 iload=0.0; schematic, extracted core
+   * - core_vin_line
+     - Input voltage against 2.2 V + 100 ohm x Iin, shunt loop closed around the core, typical
+     - -5 to 5 %
+     - -1.4243 %
+     - tt iin=0.016; extracted core
 
 How the plots were made
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Every plot below was drawn by ``make datasheet`` at commit c0fac02, and each names its run in
+Every plot below was drawn by ``make datasheet`` at commit e6dec20, and each names its run in
 its caption line. ``make datasheet`` runs the simulations with at most two at a time, one
-thread each, and then ``tools/datasheet_plots.py``. It took 3 min 35 s on two cores.
+thread each, and then ``tools/datasheet_plots.py``. It ran beside other jobs and was not timed.
 
 The runs marked signoff sim use the configuration ``build/datasheet/datasheet.toml``, which
 the script writes. It includes ``signoff/weave_shunt.toml``, so the models, corners and solver
@@ -422,12 +476,12 @@ Input line
 .. figure:: datasheet_input_line.png
    :width: 90%
 
-   VIN against line current at 2 mA load (extracted core, signoff sim, c0fac02).
+   VIN against line current at 2 mA load (extracted core, signoff sim, e6dec20).
 
 The line's slope follows the poly resistor R3 through the resistor corners, while its offset
-stays within 31 mV of 2.2 V. Straight-line fits give 2.172 V + 98.4 ohm x Iin at tt,
-2.169 V + 81.3 ohm x Iin at slow_cold and 2.179 V + 117.4 ohm x Iin at fast_hot. At 16 mA,
-VIN is 3.747 V at tt, 3.470 V at slow_cold and 4.056 V at fast_hot, which the devices that
+stays within 32 mV of 2.2 V. Straight-line fits give 2.171 V + 98.4 ohm x Iin at tt,
+2.168 V + 81.3 ohm x Iin at slow_cold and 2.177 V + 117.4 ohm x Iin at fast_hot. At 16 mA,
+VIN is 3.745 V at tt, 3.469 V at slow_cold and 4.055 V at fast_hot, which the devices that
 load the line must allow for.
 
 Output against load
@@ -436,11 +490,11 @@ Output against load
 .. figure:: datasheet_output_load.png
    :width: 90%
 
-   VOUT against load at 12 mA in (extracted core, signoff sim, c0fac02).
+   VOUT against load at 12 mA in (extracted core, signoff sim, e6dec20).
 
-VOUT falls by 5.2 to 7.9 mV from no load to 10 mA, or 0.52 ohm at slow_cold, 0.62 ohm at tt
-and 0.79 ohm at fast_hot end to end. The first 0.5 mA takes a larger share of the fall, from
-0.9 mV at slow_cold to 1.6 mV at fast_hot.
+VOUT falls by 4.3 to 6.0 mV from no load to 10 mA, or 0.43 ohm at slow_cold, 0.51 ohm at tt
+and 0.60 ohm at fast_hot end to end. Over the first 2 mA the fictive load hands its current
+over to the load, so the pass current changes less there than the load.
 
 Load step
 ~~~~~~~~~
@@ -449,12 +503,13 @@ Load step
    :width: 90%
 
    Load step of 1 to 9 mA and back, 1 us edges, 12 mA in, 100 pF in, 2.2 nF out (schematic,
-   tt, run_deck.py, c0fac02).
+   tt, run_deck.py, e6dec20).
 
-At tt VOUT dips by 29.5 mV as the load rises and overshoots by 35.0 mV as it falls, and it
-is back within 1 mV of its new level 5 us after each edge begins. The settled levels,
-1.8116 V at 1 mA and 1.8074 V at 9 mA, give 0.52 ohm. VIN falls by 67 mV during the rising
-step while the shunt loop hands 8 mA over to the pass device.
+At tt VOUT dips by 27.6 mV as the load rises and overshoots by 34.3 mV as it falls, each
+against its level before the edge, and it is back within 1 mV of its new level 4.7 us after
+each edge begins. The settled levels, 1.8111 V at 1 mA and 1.8073 V at 9 mA, give 0.48 ohm.
+VIN falls by 70 mV during the rising step while the shunt loop hands 8 mA over to the pass
+device.
 
 Start-up
 ~~~~~~~~
@@ -463,12 +518,11 @@ Start-up
    :width: 90%
 
    Line ramped to 12 mA in 10 us, 4.7 nF on VIN and VOUT, EN at 20 us, 10 mA load (schematic,
-   tt, run_deck.py, c0fac02).
+   tt, run_deck.py, e6dec20).
 
-RDY rises at 5.9 us, the logic asserts PASS_EN at 21.5 us, 1.5 us after EN, and VOUT stays
-within 2% of 1.8 V from 38.2 us on. Note that before RDY, while the bias starts, VOUT rises
-to 0.49 V for about 3 us (4.5 to 7.2 us) with the pass device not yet enabled. A load that
-must not see this step should be held in reset by the chip's own supervisor on VOUT.
+RDY rises at 5.8 us, the logic asserts PASS_EN at 21.5 us, 1.5 us after EN, and VOUT stays
+within 2% of 1.8 V from 38.2 us on, without overshoot. Before EN VOUT stays under 2 mV,
+because the LDO's OTA is held off until PASS_EN rises.
 
 Loop gain
 ~~~~~~~~~
@@ -477,28 +531,28 @@ Loop gain
    :width: 90%
 
    Shunt loop gain at slow_cold, 12 mA in, 10 mA load, the worst point of the row
-   pm_shunt_full_load (extracted core, signoff sim, c0fac02).
+   pm_shunt_full_load (extracted core, signoff sim, e6dec20).
 
 That run sweeps the input capacitor from 100 pF to 4.7 nF against 2.2 and 4.7 nF on the
-output. Its worst case is 330 pF in and 2.2 nF out, with 51.1 deg at 4.68 MHz, and the grey
-curves are the other fifteen cases.
+output. Its worst case has 51.0 deg at 4.63 MHz, and the grey curves are the other fifteen
+cases.
 
 .. figure:: datasheet_loop_ldo.png
    :width: 90%
 
    LDO loop gain at slow_cold, 16 mA in, 10 mA load, and at fast_hot, 4 mA in, no load, the
    worst points of the rows pm_ldo_full_load and pm_ldo (extracted core, signoff sim,
-   c0fac02).
+   e6dec20).
 
-At slow_cold with full load the worst case is 100 pF in and 2.2 nF out, with 47.5 deg at
-18.0 MHz. At fast_hot with no load it is 4.7 nF out, with 48.0 deg at 150 kHz, and the input
-capacitor makes no difference. Note that in the no-load case the phase comes within 9 deg of
--180 deg at 38 kHz, where the loop gain is still 23 dB. A larger output capacitor lowers the
-gain there and would move the crossover toward that dip. Nothing above 4.7 nF on VOUT has
-been simulated, and the macro should not be given more.
+At slow_cold with full load the worst case has 46.5 deg at 18.1 MHz. At fast_hot with no
+load it has 67.5 deg at 513 kHz, but below that crossover the phase comes within 7.2 deg of
+-180 deg while the loop gain is still 30 to 40 dB (see Known limitations). A larger output
+capacitor would move the crossover toward that dip. Nothing above 4.7 nF on VOUT has been
+simulated, and the macro should not be given more.
 
-The figures agree with the rows' margins in the CI run of commit 0b1d47d to the last digit,
-and the script checks each run's worst case against the margin that the bench itself prints.
+The figures agree with the margins that the CI run of commit e6dec20 gives at the same
+points (50.993, 46.475 and 67.507 deg), and the script checks each run's worst case against
+the margin that the bench itself prints.
 
 Output noise
 ~~~~~~~~~~~~
@@ -507,7 +561,7 @@ Output noise
    :width: 90%
 
    Output noise density at 12 mA in and 5 mA load, tt, a .noise estimate (schematic,
-   ``benches/noise.sp``, c0fac02).
+   ``benches/noise.sp``, e6dec20).
 
 This figure is an estimate from ngspice's small-signal .noise analysis. ngspice has no
 periodic noise analysis, and the logic is clocked, so the run holds PASS_EN high and leaves
@@ -518,12 +572,13 @@ sources behind 1 kohm, as in the benches.
 =======================  =================  ======================
 Band                     All sources        The macro's devices
 =======================  =================  ======================
-10 Hz to 100 kHz         23.2 uV rms        23.1 uV rms
+10 Hz to 100 kHz         23.1 uV rms        23.1 uV rms
 10 Hz to 10 MHz          58.3 uV rms        56.6 uV rms
 =======================  =================  ======================
 
-The density is 1.17 uV/rtHz at 10 Hz, 79 nV/rtHz at 10 kHz, 57 nV/rtHz at 100 kHz and
-14 nV/rtHz at 10 MHz. Most of it comes from the LDO: the flicker and thermal noise of the
+At commit c0fac02 the density was 1.17 uV/rtHz at 10 Hz, 79 nV/rtHz at 10 kHz, 57 nV/rtHz
+at 100 kHz and 14 nV/rtHz at 10 MHz, and the integrals above moved by less than 0.1 uV rms
+since. Most of it comes from the LDO: the flicker and thermal noise of the
 OTA's input pair and mirror, and the thermal noise of the feedback divider's top resistors.
 The 1 kohm behind VREF adds 13.9 uV rms over the wide band. The noise of the reference itself
 is the integrator's, and it appears at VOUT multiplied by 1.5 within the LDO's bandwidth.
@@ -607,8 +662,9 @@ Runs not made
   point that the figure is quoted at was run, and the run outside signoff has the schematic
   netlists only.
 - Plots of the load step and start-up at slow_cold and fast_hot, and on the extracted core.
-  ``tools/run_deck.py`` takes the tt models only. The rows' worst values over the corners
-  stand in the specification table.
+  The datasheet target runs ``tools/run_deck.py`` at its default corner, tt, although it can
+  take any sign-off corner. The rows' worst values over the corners stand in the
+  specification table.
 - The parallel slice. The four-module slice with sequenced start-up is not built, and only
   the two-module share bench exists.
 - Crossed corners. They are a make target outside CI (``make crossings``), recorded in the
@@ -623,7 +679,6 @@ Runs not made
   the routed netlist with the kit's functional cell models and unit delays.
 - The DC current into VREF and VOFS anywhere but tt and 12 mA, and their capacitance by
   simulation. The capacitance in Reference inputs is an estimate from the device sizes.
-- The step-convergence proof of the transient benches at the present cells. The last one
-  predates the LDO change of the design notes, Mirror output at the ceiling.
+- A load released to zero at fast_hot, where the LDO's no-load phase dip is deepest.
 - The model against the transistors anywhere but 12 mA. The row model_vin compares them at
   12 mA and 5 mA load at each corner, and the model's I-V line elsewhere is the model's alone.

@@ -501,12 +501,35 @@ Whole logic settled into another state
 
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
-   and once with a ten times tighter one (``signoff sim`` after commit 5505eab, extracted
-   core). The two agreed within 0.3% on every judged figure but the input peaks of the fast
-   events (32 mV on the 1 us bias ramp, 25 mV at the brown-out), which stay far inside 5.5 V.
-   That run predates the LDO change of Mirror output at the ceiling and the 20 ns limit of
-   ``share``, which was proven only at its earlier 50 ns limit, with ``chgtol=1e-15``,
-   against 5 ns.
+   and once with a ten times tighter one (``signoff sim`` at commit e6dec20, extracted core,
+   other cells schematic). The judged figures, own limit against the tighter one:
+
+   ==========================  ==============================  ==============================
+   Bench and point             Own step                        Ten times tighter
+   ==========================  ==============================  ==============================
+   dc, no load                 VOUT 1.8120 V, Iq 722.01 uA     VOUT 1.8120 V, Iq 722.01 uA
+   dc, 10 mA                   VOUT 1.8069 V, Iq 715.59 uA     VOUT 1.8069 V, Iq 715.59 uA
+   dc, least VIN after EN      3.2601 V (10 mA)                3.2598 V
+   dc, VDDL swing, 10 mA       6.91 mV                         6.95 mV
+   loadstep                    34.401 mV, 0.47824 ohm          34.406 mV, 0.47824 ohm
+   startup, no load            38.050 us, peak 1.8120 V        38.050 us, peak 1.8120 V
+   startup, 10 mA              38.227 us, before EN 1.6 mV     38.227 us, before EN 1.6 mV
+   startup, 2 mA, 100 pF in    38.104 us                       38.104 us
+   undershunt                  0.47508 mA                      0.47530 mA
+   bias, 1 us ramp             1.688 us, peak 3.871 V          1.687 us, peak 3.890 V
+   bias, 1 ms ramp             VIN at RDY 2.291 V              VIN at RDY 2.317 V
+   shutdown, event 0           peak 3.971 V                    peak 3.970 V
+   shutdown, event 1           peak 3.570 V, tripped           peak 3.473 V, tripped
+   shutdown, event 2           peak 4.294 V, tripped           peak 4.291 V, tripped
+   ==========================  ==============================  ==============================
+
+   Every judged figure agrees within 0.1%, and the printed ones within 0.6%, but for the input
+   peaks of the fast events (19 mV on the 1 us bias ramp, 97 mV at the brown-out of event 1),
+   which stay far inside 5.5 V, and VIN at RDY's rise on the 1 ms ramp (26 mV, where VIN
+   moves slowly and RDY's threshold crossing decides).
+
+   ``share`` ran its own 20 ns limit against 2 ns on samples 1 and 2 at tt, -40 C, in the same
+   stepcheck: 0.172463 and 1.20846% in both, with both outputs in band and both flags low.
 
 Device-voltage bound swamped by the logic
    After the SWM repair, ``make stress`` still read 5.3 to 6.6 V, between SWM and inner nodes

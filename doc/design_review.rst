@@ -276,9 +276,8 @@ The regulator at commit 4cacbc2, which met every row at the three sign-off corne
 reviewed from its netlists, the waveforms of its crossed-corner failures, every bench against
 its row, the drawn core and the documents. A review of the plan that answers it added RV5 to
 RV11. RV5, RV6, RV8 and RV9 concern the four-module slice alone and enter this table with it.
-The fixes of DR19 to DR27 and RV10 change the LDO and the benches and are not in the cells or
-benches of this commit. Where a row below says planned, the run or row that will cover the
-item does not exist yet.
+The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
+``signoff/pending``, and DR28 and RV11 wait for the drawn power stages.
 
 .. list-table::
    :header-rows: 1
@@ -300,10 +299,11 @@ item does not exist yet.
        fictive load that is large with no load and switches itself off as the load rises
        (Habib et al., Shunt Regulator for the Serial Powering of the ATLAS CMOS Pixel
        Detector Modules, Section II).
-     - Planned: ``dc`` at every corner with no load, printing the ceiling VIN less the OTA
-       output (at least 110 mV); ``make crossings`` at fs and sf with no load; the ldo block
-       bench printing both replica ratios at no load and 10 mA. Open until then as
-       crossing_fs_no_load in ``signoff/pending``.
+     - ``dc`` rows at every corner with no load, printing the ceiling VIN less the OTA output
+       and both replica ratios; ``make crossings`` at fs and sf with no load; the ldo block
+       bench printing both replica ratios at no load and 10 mA at each corner. At fs, 16 mA
+       the ceiling is 91 mV against the 110 mV budget (crossing_fs_ceiling in
+       ``signoff/pending``).
    * - DR20
      - ss, -40 C, high resistors and capacitors, 4 mA in, 2 mA load: the OTA winds up at its
        floor during the soft start, the tracking sink then pulls the pass gate to 0 V, VIN
@@ -311,40 +311,46 @@ item does not exist yet.
        crossings``, commit 5a83996). dc judges only its last 4 us.
      - serious
      - A start sink of a few uA on the pass gate while the soft start runs, cut with RUN
-       (RV10), and the tracking sink held off until the follower conducts.
-     - Planned: rows vout_peak (at most 1.9 V) and vin_min_after_en (at least 2.2 V) on
-       ``dc`` and ``startup``, at every corner; ``make crossings`` at ss_cold_rc_high. Open
-       until then as crossing_rc_high_start in ``signoff/pending``.
+       (RV10), the tracking sink held off while the start current flows, and the OTA tail
+       held off until PASS_EN.
+     - Rows vout_peak_dc and vin_min_dc with their mismatch rows, vout_peak_startup and
+       vin_min_startup (at most 1.9 V, at least 2.2 V) at every corner; ``make crossings``
+       at ss_cold_rc_high.
    * - DR21
      - tt, 12 mA in 10 us, 4.7 nF on both nodes, 10 mA load: VOUT rises to 0.49 V before
        RDY, because the OTA tail runs once NB is up and drags the pass gate down
        through the follower's gate capacitance.
      - moderate
-     - The OTA tail is held off while RDY is low.
-     - Planned: ``startup`` row vout_before_en (at most 0.1 V).
+     - The OTA tail is held off until PASS_EN rises, which also covers the time before RDY.
+     - ``startup`` row vout_before_enable (at most 0.1 V).
    * - DR22
      - fast_hot, no load, 4.7 nF: a pole near 1 kHz from the 36 kohm no-load output
        resistance takes the phase to -180 deg near 38 kHz with 23 dB of gain, below the
        crossover, so the loop is conditionally stable where the OTA saturates.
      - moderate
-     - The fictive load of DR19 lowers the no-load output resistance.
-     - Planned: ``stab_ldo`` prints the least margin below the crossover beside pm_deg, at
-       least 30 deg at fast_hot with no load.
+     - The fictive load of DR19 was to lower the no-load output resistance. Being a current
+       sink it lowers it too little, and three attempts fell short (design notes, LDO phase
+       dip at no load).
+     - ``stab_ldo`` prints pm_below_fc_deg beside pm_deg, judged by the row
+       pm_ldo_below_crossover (at least 30 deg at fast_hot with no load), which is missed
+       and stands in ``signoff/pending``.
    * - DR23
      - Any corner or sample: blanking ignores US for 64 cycles after EN, and every bench that
        judges an operating point stops before it ends, so a circuit whose flag is asserted
        there would pass every output row and switch itself off later.
      - serious
      - dc and share fail the output figure when US is high at the end of the run.
-     - Planned: ``dc`` and ``share`` at every corner and sample.
+     - ``dc`` (vout reads 0 when US is above half of VDDL in the window) and ``share``
+       (err_pct reads 1e3) at every corner and sample; ``tests/test_flag_figures.py``.
    * - DR24
      - sense_chain_open, core_loop at tt, 16 mA: VIN is 15.5% under the line, yet X is
        0.26 mV from VOFS and core_x_error is met, since any loop with DC gain holds X there.
      - serious
      - core_loop prints VIN against 2.2 V + 100 ohm x Iin, judged as a second row of the
        core.
-     - Planned: the second row of ``signoff/shunt_core.toml``, with sense_chain_open
-       planted against it.
+     - The row core_vin_line of ``signoff/shunt_core.toml`` (within 5% at tt), with the
+       planted fault sense_fold_ratio (a 2:6 fold drawn and netlisted alike, so LVS
+       matches) caught by it.
    * - DR25
      - sense_chain_open moves the model's shunt ratio from 100.4 to 173.7, but model_vin
        stays met and the fault entry judges input_iv_tt only, so nothing in CI sees the model
@@ -354,20 +360,22 @@ item does not exist yet.
      - A second fault entry on the same patch whose command fails when the model's shunt
        ratio leaves 95 to 105, a true header, and VOUT within 2% with RDY high in the model's
        transistor run.
-     - Planned: the second fault entry on sense_chain_open, in signoff's fault check.
+     - The fault entry sense_chain_open_model (``tools/figure_check.py`` on the model's
+       n_shunt) in signoff's fault check; ``tests/test_figure_check.py`` and
+       ``tests/test_model_bench.py``.
    * - DR26
      - fast_hot, shutdown by a persistent trip: VIN peaks at 4.87 V against 4.40 V at tt, but
        ``make stress`` runs tt only.
      - moderate
      - The stress runs at all three corners.
-     - Planned: ``make stress`` at tt, slow_cold and fast_hot.
+     - ``make stress`` at tt, slow_cold and fast_hot, in CI; ``tests/test_run_deck.py``.
    * - DR27
      - tt and slow_cold, 1 ms ramp to 12 mA: RDY rises with VIN at 2.26 and 2.01 V and about
        0.3 mA on the line, so RDY does not say that the line can carry a load.
      - moderate
      - EN stays low until the line carries its final current, and the slice waits for RDY
        high and US low on every module as a guard only (RV7).
-     - Planned: ``bias`` prints VIN at RDY's last rise. The datasheet states the rule for EN.
+     - ``bias`` prints vin_at_rdy. The datasheet states the rule for EN.
    * - DR28
      - The sense mirror's dummies are separate devices in their own guard rings, the 1:1
        copies M11 and M13 sit 16.6 um apart, the matched nets run on trunks in order of first
@@ -388,7 +396,8 @@ item does not exist yet.
      - The datasheet has a section of known limitations, this table is brought up to date,
        the design notes keep failures with their cause and fix, ``tools/spice_raw.py`` is the
        one raw reader, and the datasheet's loop margin is held to ``benches/loopgain.ngs``.
-       The step proof of DR12 is still to be rerun at the present cells.
+       The step proof of DR12 is rerun at the present cells (design notes, Step
+       convergence).
      - ``tests/test_spice_raw.py``; ``tests/test_datasheet_plots.py`` on the cases of
        ``tests/test_loopgain.py``; reading at the next review.
    * - RV7
@@ -406,7 +415,8 @@ item does not exist yet.
        shutdown and would hold the pass device on against the 1 uA pull-up.
      - moderate
      - The start sink is cut with RUN, as MSE and MRS are.
-     - Planned: ``shutdown`` at every corner, judged on VOUT falling and on VIN's peak.
+     - ``shutdown`` at every corner (row shutdown_vin) and ``make stress`` at the three
+       corners.
    * - RV11
      - Extraction here is capacitance only, so the resistance of a strap between a replica
        and its main device (about 1% of ratio per mV at 4 uA a finger) never reaches a

@@ -28,65 +28,83 @@ triplicated latch switch the output off when the load takes too much of the line
 ## Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made in a clean clone of commit
-0b1d47d, which ended in SIGNOFF PASS for both configurations. The regulator's rows simulate the
-drawn core as extracted from its layout (Magic, capacitance only) and the other cells as
-schematics, over the tt, slow_cold and fast_hot corners and the fixed-seed mismatch samples
-that each row asks for. signoff's own table calls such runs "on the schematic", since most
-cells are. The model row compares the real-number model, with parameters from block runs at
-each corner, against the transistors at 12 mA. The logic rows come from Icarus runs of the RTL
-inside the model, and the flow rows from the stock OpenROAD flow's routed netlist. The last
-five rows are the project's own.
+e6dec20, which ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the regulator,
+whose one failing row stands in `signoff/pending`. The regulator's rows simulate the drawn core
+as extracted from its layout (Magic, capacitance only) and the other cells as schematics, over
+the tt, slow_cold and fast_hot corners and the fixed-seed mismatch samples that each row asks
+for. signoff's own table calls such runs "on the schematic", since most cells are. The model
+row compares the real-number model, with parameters from block runs at each corner, against
+the transistors at 12 mA. The logic rows come from Icarus runs of the RTL inside the model, and
+the flow rows from the stock OpenROAD flow's routed netlist. The rows after the flow's hold
+slack are the project's own, and the last two are the stretch rows.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output, 12 mA input, 0 and 10 mA load | at least 1.764, at most 1.836 | 1.8132 | V | tt iin=0.012 iload=0.0 | 1.8033 | 1.8132 | met |
-| Output, 4 mA input, 2 mA load | at least 1.764, at most 1.836 | 1.8105 | V | slow_cold iin=0.004 iload=0.002 | 1.8082 | 1.8105 | met |
-| Output, 12 mA input, 0 and 10 mA load, mismatch | at least 1.764, at most 1.836 | 1.8174 | V | tt iin=0.012 iload=0.0 sample 6 | 1.7948 | 1.8174 | met |
-| Output, 4 mA input, 2 mA load, mismatch | at least 1.764, at most 1.836 | 1.8149 | V | slow_cold iin=0.004 iload=0.002 sample 6 | 1.8009 | 1.8149 | met |
-| Main function: output at 12 mA input, 5 mA load, typical | at least 1.764, at most 1.836 | 1.809 | V | tt iin=0.012 iload=0.005 | 1.809 | 1.809 | met |
-| Main function: output at the input-current extremes | at least 1.764, at most 1.836 | 1.8137 | V | tt iin=0.016 iload=0.0 | 1.8082 | 1.8137 | met |
-| Input voltage against 2.2 V + 100 ohm x Iin, typical | at least -5, at most 5 | -1.4155 | % | tt iin=0.016 iload=0.002 | -1.4155 | -1.3123 | met |
-| Current besides load and shunt, 12 mA input | at most 800 | 695.01 | uA | tt iin=0.012 iload=0.01 | 472.37 | 695.01 | met |
-| Shunt loop phase margin, 100 pF to 4.7 nF input | at least 45 | 51.675 | deg | fast_hot iin=0.016 iload=0.002 | 51.675 | 56.893 | met |
-| Shunt loop phase margin, 10 mA load | at least 45 | 51.136 | deg | slow_cold iin=0.012 iload=0.01 | 51.136 | 55.729 | met |
-| LDO loop phase margin, 2.2 to 4.7 nF output | at least 45 | 47.999 | deg | fast_hot iin=0.004 iload=0.0 | 47.999 | 62.166 | met |
-| LDO loop phase margin, 10 mA load | at least 45 | 47.455 | deg | slow_cold iin=0.016 iload=0.01 | 47.455 | 52.348 | met |
-| Output deviation, 1 to 9 mA load step, 1 us edges | at most 50 | 45.041 | mV | fast_hot | 26.339 | 45.041 | met |
-| Output within 2% after input ramp and enable at 20 us | at most 50 | 45.538 | us | fast_hot iload=0.01 | 32.916 | 45.538 | met |
-| Bias start-up after the input passes 2.4 V | at most 10 | 2.5495 | us | fast_hot ramp=1e-06 | 0 | 2.5495 | met |
-| Current share, two modules on 20 mA, -40 C | at most 8 | 5.9037 | % | slow_cold temp=-40 sample 10 | 0.072168 | 5.9037 | met |
-| Under-shunt flag trip point | at least 0.3, at most 0.7 | 0.37708 | mA | fast_hot iin=0.016 | 0.37708 | 0.61709 | met |
-| Model input voltage at 12 mA against the transistors | at least -2, at most 2 | -0.0514 | % | fast_hot | -0.0514 | 0.0231 | met |
-| Logic self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Unknown logic outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Routing violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 86.126 | ns | tt | 86.126 | 86.126 | met |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2033 | ns | tt | 0.2033 | 0.2033 | met |
-| DC output resistance, 1 to 9 mA | at most 1 | 0.52438 | ohm | tt | 0.34688 | 0.52438 | met, stretch |
-| Current share, stretch | at most 4 | 5.9037 | % | slow_cold temp=-40 sample 10 | 0.072168 | 5.9037 | missed, stretch |
-| Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF | at most 5.5 | 4.8744 | V | fast_hot event=2 iin=0.016 | 3.6509 | 4.8744 | met |
-| Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out | at most 50 | 44.828 | us | fast_hot cinput=1e-10 iin=0.004 iload=0.002 | 32.443 | 44.828 | met |
-| Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA | at least 150 | 295.91 | mV | slow_cold | 295.91 | 316.27 | met |
-| Gate-level upset run on the routed netlist: failed checks as each tripped-state copy is upset in turn | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Tripped-state flip-flops in the routed netlist | at least 3 | 3 |  | tt | 3 | 3 | met |
+| Output, 12 mA input, 0 and 10 mA load | at least 1.764, at most 1.836 | 1.812 | V | slow_cold iin=0.012 iload=0.0 | 1.8031 | 1.812 | met |
+| Output, 4 mA input, 2 mA load | at least 1.764, at most 1.836 | 1.8103 | V | slow_cold iin=0.004 iload=0.002 | 1.8076 | 1.8103 | met |
+| Output, 12 mA input, 0 and 10 mA load, mismatch | at least 1.764, at most 1.836 | 1.8163 | V | slow_cold iin=0.012 iload=0.0 sample 6 | 1.7946 | 1.8163 | met |
+| Output, 4 mA input, 2 mA load, mismatch | at least 1.764, at most 1.836 | 1.8147 | V | slow_cold iin=0.004 iload=0.002 sample 6 | 1.8002 | 1.8147 | met |
+| Main function: output at 12 mA input, 5 mA load, typical | | | | | | | pass: 1.80886 V (at least 1.764, at most 1.836) at tt iin=0.012 iload=0.005 |
+| Main function: output at the input-current extremes | at least 1.764, at most 1.836 | 1.8124 | V | tt iin=0.016 iload=0.0 | 1.8076 | 1.8124 | met |
+| Input voltage against 2.2 V + 100 ohm x Iin, typical | at least -5, at most 5 | -1.4467 | % | tt iin=0.016 iload=0.002 | -1.4467 | -1.3582 | met |
+| Current besides load and shunt, 12 mA input | at most 800 | 722.01 | uA | tt iin=0.012 iload=0.0 | 715.59 | 722.01 | met |
+| Shunt loop phase margin, 100 pF to 4.7 nF input | at least 45 | 51.015 | deg | fast_hot iin=0.016 iload=0.002 | 51.015 | 57.748 | met |
+| Shunt loop phase margin, 10 mA load | at least 45 | 50.993 | deg | slow_cold iin=0.012 iload=0.01 | 50.993 | 54.998 | met |
+| LDO loop phase margin, 2.2 to 4.7 nF output | at least 45 | 54.147 | deg | slow_cold iin=0.016 iload=0.002 | 54.147 | 68.502 | met |
+| LDO loop phase margin, 10 mA load | at least 45 | 46.475 | deg | slow_cold iin=0.016 iload=0.01 | 46.475 | 51.541 | met |
+| Output deviation, 1 to 9 mA load step, 1 us edges | at most 50 | 43.855 | mV | fast_hot | 26.027 | 43.855 | met |
+| Output within 2% after input ramp and enable at 20 us | at most 50 | 45.55 | us | fast_hot iload=0.01 | 32.944 | 45.55 | met |
+| Bias start-up after the input passes 2.4 V | at most 10 | 2.5506 | us | fast_hot ramp=1e-06 | 0 | 2.5506 | met |
+| Current share, two modules on 20 mA, -40 C | at most 8 | 4.2898 | % | slow_cold temp=-40 sample 8 | 0.17246 | 4.2898 | met |
+| Under-shunt flag trip point | at least 0.3, at most 0.7 | 0.3771 | mA | fast_hot iin=0.016 | 0.3771 | 0.6177 | met |
+| Model input voltage at 12 mA against the transistors | at least -2, at most 2 | -0.0376 | % | fast_hot | -0.0376 | 0.0133 | met |
+| Logic self-checking bench around the model | | | | | | | pass: 0 (at most 0) at tt |
+| Unknown logic outputs after reset in Icarus | | | | | | | pass: 0 (at most 0) at tt |
+| Routing violations of the logic block | | | | | | | pass: 0 (at most 0) at tt |
+| Worst setup slack, slow and fast corners, 5% derate | | | | | | | pass: 86.1257 ns (at least 0) at tt |
+| Worst hold slack, slow and fast corners, 5% derate | | | | | | | pass: 0.2033 ns (at least 0) at tt |
+| Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF | at most 5.5 | 5.3373 | V | fast_hot event=2 iin=0.016 | 3.6392 | 5.3373 | met |
+| Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out | at most 50 | 44.868 | us | fast_hot cinput=1e-10 iin=0.004 iload=0.002 | 32.475 | 44.868 | met |
+| Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA | at least 150 | 295.76 | mV | slow_cold | 295.76 | 316.15 | met |
+| Gate-level upset run on the routed netlist: failed checks as each tripped-state copy is upset in turn | | | | | | | pass: 0 (at most 0) at tt |
+| Tripped-state flip-flops in the routed netlist | | | | | | | pass: 3 (at least 3) at tt |
+| Output peak from power-up to settled DC | at most 1.9 | 1.8124 | V | tt iin=0.016 iload=0.0 | 1.8089 | 1.8124 | met |
+| Output peak from power-up, 12 mA input, 0 and 10 mA load, mismatch | at most 1.9 | 1.8163 | V | slow_cold iin=0.012 iload=0.0 sample 6 | 1.7994 | 1.8163 | met |
+| Output peak from power-up, 4 mA input, 2 mA load, mismatch | at most 1.9 | 1.8147 | V | slow_cold iin=0.004 iload=0.002 sample 6 | 1.8032 | 1.8147 | met |
+| Output peak in the start-up run | at most 1.9 | 1.812 | V | tt iload=0.0 | 1.8058 | 1.812 | met |
+| Least input voltage after enable, power-up to settled DC | at least 2.2 | 2.4256 | V | slow_cold iin=0.004 iload=0.002 | 2.4256 | 4.0328 | met |
+| Least input voltage after enable, 12 mA input, 0 and 10 mA load, mismatch | at least 2.2 | 2.9988 | V | slow_cold iin=0.012 iload=0.01 sample 8 | 2.9988 | 3.6007 | met |
+| Least input voltage after enable, 4 mA input, 2 mA load, mismatch | at least 2.2 | 2.3859 | V | slow_cold iin=0.004 iload=0.002 sample 8 | 2.3859 | 2.6361 | met |
+| Least input voltage after enable in the start-up run | at least 2.2 | 3.0367 | V | slow_cold iload=0.01 | 3.0367 | 3.556 | met |
+| Output before enable in the start-up run | at most 0.1 | 0.00578 | V | fast_hot iload=0.0 | 0.0014096 | 0.00578 | met |
+| LDO loop, least phase margin below crossover wherever the loop gain is above 0 dB, no load | at least 30 | 7.2469 | deg | fast_hot iin=0.004 iload=0.0 | 7.2469 | 14.892 | missed, pending |
+| DC output resistance, 1 to 9 mA | at most 1 | 0.47824 | ohm | tt | 0.24923 | 0.47824 | met, stretch |
+| Current share, stretch | at most 4 | 4.2898 | % | slow_cold temp=-40 sample 8 | 0.17246 | 4.2898 | missed, stretch |
 
 The drawn core (`signoff/shunt_core.toml`, kind analog) is clean in KLayout's DRC deck and in
-Magic's full rules, matches its schematic in netgen, and meets its own row, all extracted:
+Magic's full rules, matches its schematic in netgen, and meets its own rows, all extracted:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense node X against VOFS, shunt loop closed around the core | at least -20, at most 20 | -0.85505 | mV | fast_hot iin=0.004 | -0.85505 | 0.061254 | met |
+| Sense node X against VOFS, shunt loop closed around the core | at least -20, at most 20 | -0.85324 | mV | fast_hot iin=0.004 | -0.85324 | 0.058011 | met |
+| Input voltage against 2.2 V + 100 ohm x Iin, shunt loop closed around the core, typical | at least -5, at most 5 | -1.4243 | % | tt iin=0.016 | -1.4243 | -1.3382 | met |
 
-Every row is met, and signoff's fault check catches the four planted faults: the clamp gate on
-VSS (us_margin), the open chain in the shunt's sense replica (input_iv_tt, and the model's
-shunt ratio moves from 100.4 to 173.7), the swapped plates of a compensation capacitor in the
-core's layout (lvs), and the merged copies of the tripped state (an own test). Only the stretch
-row of the current share is missed. The share bench limits its step to 20 ns, because at 50 ns
-one sample of twenty ended with a module switched off when its logic settled into another state
-within one solver step (see the design notes). Two crossed corners, which CI does not run,
-stand in `signoff/pending`: at fs with no load VOUT reads 1.851 V at 4 mA and 1.927 V at 16 mA,
-and at ss, -40 C with high resistors and capacitors the start-up at 4 mA and 2 mA load lets VIN
-fall to 1.63 V and VOUT overshoot to 2.01 V before it settles. The crossed corners are in
+One row is missed. With no load the LDO loop is only conditionally stable: below its crossover
+the phase comes within 7.2 deg of -180 deg at fast_hot, 4 mA in, where the row asks for 30 deg.
+Three attempts are recorded in the design notes (LDO phase dip at no load), and the row stands
+in `signoff/pending` with that figure. The stretch row of the current share is missed in one
+sample of twenty (4.29% against 4%). signoff's fault check catches the six planted faults: the
+clamp gate on VSS (us_margin), the open chain in the shunt's sense replica (input_iv_tt, and a
+second entry that sees the model's shunt ratio move out of 95 to 105), the merged copies of the
+tripped state (an own test), and in the core the swapped plates of a compensation capacitor
+(lvs) and a sense fold drawn and netlisted at 2:6 (core_vin_line). `make stress` keeps every
+5 V device within 5.5 V at the three corners, worst 5.36 V at fast_hot in shutdown event 2. The
+CI run took 92 minutes on 8 cores while `make stepcheck`, `make crossings` and `make datasheet`
+ran beside it, and it has not been timed alone.
+
+`signoff/pending` also lists what is not built yet (the four-module slice and the drawn power
+stages) and one crossed corner, fs at 16 mA with no load, where VOUT is 3 mV inside its limit
+and the OTA output sits 91 mV under VIN against a 110 mV budget. The crossed corners are in
 `doc/crossings.rst`, the design notes in `doc/design_notes.rst` and the review table in
 `doc/design_review.rst`.
 
