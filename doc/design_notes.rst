@@ -675,8 +675,12 @@ LDO phase dip at no load
    crossover toward the dip, so the datasheet limits VOUT's capacitor to 4.7 nF.
 
 Current share stretch
-   The twenty samples of ``share`` at tt and slow_cold, -40 C give 0.07 to 5.90% in the CI
-   run of commit 8fba76e (extracted core, 20 ns step), within the 8% row and over the 4%
-   stretch in sample 10 of each corner (5.29 and 5.90%). The block mismatch run puts most of
-   the spread in the pass replica (18.9 mV of 27.9 mV), and twenty fingers would cost about
-   100 uA at 10 mA load.
+   The twenty samples of ``share`` at tt and slow_cold, -40 C gave 0.07 to 5.90% in the CI
+   run of commit 8fba76e (extracted core, 20 ns step), over the 4% stretch in sample 10 of
+   each corner (5.29 and 5.90%). With the LDO of Output high at light load, whose sense replica
+   and fold are unchanged, the CI run of commit e6dec20 gives 0.17 to 4.29%, over 4% only in
+   sample 8 at slow_cold. That change was made for the light-load output and not aimed at the
+   share, and no attempt aimed at the stretch row has been run since. The block mismatch run
+   puts most of the spread in the pass replica (18.9 mV of 27.9 mV). Twenty fingers at 1:50
+   would cost about 100 uA at 10 mA load, and a 1:50 replica also needs a 2:1 fold in the drawn
+   core.
