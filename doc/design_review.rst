@@ -275,7 +275,8 @@ Review of the signed-off regulator
 The regulator at commit 4cacbc2, which met every row at the three sign-off corners, was
 reviewed from its netlists, the waveforms of its crossed-corner failures, every bench against
 its row, the drawn core and the documents. A review of the plan that answers it added RV5 to
-RV11. RV5, RV6, RV8 and RV9 concern the four-module slice alone and enter this table with it.
+RV11. RV5, RV6, RV8 and RV9 concern the four-module slice alone, which is not built, so their rows
+name the runs planned for it.
 The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
 ``signoff/pending``, and DR28 and RV11 wait for the drawn power stages.
 
@@ -400,6 +401,23 @@ The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
        convergence).
      - ``tests/test_spice_raw.py``; ``tests/test_datasheet_plots.py`` on the cases of
        ``tests/test_loopgain.py``; reading at the next review.
+   * - RV5
+     - slow_cold, -40 C, 48 mA, loads 10, 5, 2 and 0 mA: each module carries a quarter of the
+       line whatever its domain draws, so module 0's shunt falls under the trip once its share
+       error reaches 5.9%.
+     - serious
+     - The plan states each domain's limit (about 0.92 x Iline/4 - 1.4 mA), the share bench
+       uses loads 8, 5, 2 and 0 mA at 48 mA, and the 16 mA start runs 2 mA on each domain.
+     - Not built. Planned with the slice: slice_share at tt and slow_cold, slice_start at 48
+       and 16 mA.
+   * - RV6
+     - Shutdown or trip: the shutdown switch holds FB at 1.6 V, so a power-good tap on the LDO
+       divider reads high while VOUT is 0 V, and passes VREF at about 1.2 V during the soft
+       start.
+     - serious
+     - Power good reads VOUT through a divider of its own and is gated with PASS_EN.
+     - Not built. Planned with the slice: the power-good block bench and slice_start's order
+       check.
    * - RV7
      - A 1 ms line ramp with EN tied high: US releases with about 4 mA on a 48 mA slice line,
        the domains are enabled long before the line can carry their soft starts, VIN
@@ -409,6 +427,22 @@ The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
        slice. The wait for RDY and US is a guard, not a line detector.
      - The datasheet's operating conditions. Planned with the slice: slice_start with EN
        raised after the line ramp.
+   * - RV8
+     - A 10 us ramp to 48 mA with EN tied high: the sequencer's flip-flops wake in arbitrary
+       states before RDY, and an enable that wakes high sets a module's tripped bit.
+     - serious
+     - EN low at power-up is the sequencer's asynchronous reset. After a trip or brown-out it
+       leaves the EN pins as they are and raises FAULT.
+     - Not built. Planned with the slice: the sequencer's reset test in Icarus and the logic
+       bench's trip case.
+   * - RV9
+     - At 1.57 CPU-s per module and us a 250 us four-module start costs about 31 CPU-minutes,
+       and the planned slice runs would take CI to about 50 minutes on 8 cores.
+     - serious
+     - Start runs end 10 us after DONE, share runs hold the clock low after the burst, no 1 ms
+       ramp in CI, and fewer corners and samples for the slice.
+     - Not built. Planned with the slice: the CPU time of each slice bench, recorded with
+       the slice.
    * - RV10
      - EN low, a trip or a brown-out: the soft start returns to its start state whenever
        PASS_EN is low, so a start sink switched by the soft start alone would be on in
