@@ -9,7 +9,7 @@ NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 
 STDCELLS := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LOGIC := build/logic/undershunt_filter.spice
+LOGIC := build/logic/undershunt_filter.spice build/logic/slice_sequencer.spice
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 CORE_SCHEMATIC := build/core/shunt_core.spice
 
@@ -56,12 +56,18 @@ build/logic/undershunt_filter.json: rtl/undershunt_filter.sv rtl/synth.tcl
 	@mkdir -p $(@D)
 	TMPDIR=/tmp yosys -q -l build/logic/synth.log -c rtl/synth.tcl >/dev/null
 
-$(LOGIC): build/logic/undershunt_filter.json tools/logic_spice.py
-	$(PYTHON) tools/logic_spice.py $< $(STDCELLS) --top undershunt_filter -o $@
+build/logic/slice_sequencer.json: rtl/slice_sequencer.sv rtl/synth_sequencer.tcl
+	@mkdir -p $(@D)
+	TMPDIR=/tmp yosys -q -l build/logic/synth_sequencer.log -c rtl/synth_sequencer.tcl >/dev/null
 
-# the logic's testbench and reset test around the model, in Icarus
+build/logic/%.spice: build/logic/%.json tools/logic_spice.py
+	$(PYTHON) tools/logic_spice.py $< $(STDCELLS) --top $* -o $@
+
+# the logic's testbench and reset test around the model, in Icarus, and the same for the
+# slice's sequencer around four models
 logic-bench:
 	$(PYTHON) tools/run_logic.py build/logic-bench
+	$(PYTHON) tools/run_logic.py --set slice build/slice-logic-bench
 
 # every node of the start-up, load-step and shutdown runs at the three sign-off corners, against the
 # 5.5 V rating of the 5 V devices

@@ -1,4 +1,4 @@
-// Real-number model of weave_shunt: the input I-V line, the output and the shutdown.
+// Real-number model of weave_shunt: the input I-V line, the output, power good and the shutdown.
 // The shunt loop holds the sense node X at VOFS, so the current in R3 equals the sensed
 // share of the shunt and pass currents, and VIN follows the line current through R3's slope.
 // The project's own undershunt_filter turns the pass off, fed by an under-shunt flag with
@@ -19,7 +19,9 @@ module weave_shunt_model #(
     parameter real VDROP_V    = 0.2,
     parameter real ITRIP_A    = 0.5e-3,
     parameter real IRELEASE_A = 0.6e-3,
-    parameter real VRDY_V     = 2.4
+    parameter real VRDY_V     = 2.4,
+    parameter real VPG_RISE_V = 1.71,
+    parameter real VPG_FALL_V = 1.69
 ) (
     input  real        IIN,
     input  real        RLOAD,
@@ -32,7 +34,8 @@ module weave_shunt_model #(
     output logic       US,
     output logic       RDY,
     output logic       PASS_EN,
-    output logic       TRIPPED
+    output logic       TRIPPED,
+    output logic       PG
 );
 
     real iload;
@@ -103,6 +106,19 @@ module weave_shunt_model #(
     // Nonblocking, so that under an overload the filter's trip lands before RDY, PASS_EN and
     // VIN can chase each other within one time step.
     always @(VIN) RDY <= (VIN > VRDY_V);
+
+    // Power good, with hysteresis, gated with PASS_EN
+    logic good;
+
+    initial good = 1'b0;
+    always @(VOUT) begin
+        if (VOUT > VPG_RISE_V)
+            good = 1'b1;
+        else if (VOUT < VPG_FALL_V)
+            good = 1'b0;
+    end
+
+    assign PG = PASS_EN & good;
 
     // Shutdown logic
     undershunt_filter filter (

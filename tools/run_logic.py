@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Run the logic's Icarus testbenches around the model and print their figures for signoff."""
+"""Run the logic's Icarus testbenches around the model, the module's or the slice's, and print
+their figures for signoff."""
 
 import argparse
 import os
@@ -10,8 +11,6 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-DESIGN = ["model/weave_shunt_model.sv", "rtl/undershunt_filter.sv"]
-BENCHES = {"logic_tb": "model/logic_tb.sv", "reset_tb": "model/reset_tb.sv"}
 
 # Each bench stops itself after a fixed number of clock cycles and takes about a second, so
 # this limit only catches a simulator that hangs.
@@ -26,9 +25,28 @@ LOGIC_FAIL = re.compile(r"^case (\w+): FAIL, (\d+) of (\d+) checks$")
 LOGIC_FIGURE = re.compile(r"^failures = (\d+)$")
 
 VALUE = r"([01xXzZ])"
+BUS = r"([01xXzZ]{4})"
 RESET_CASE = re.compile(rf"^case ([\w.]+): filter PASS_EN {VALUE} TRIPPED {VALUE}, "
                         rf"model US {VALUE} RDY {VALUE} PASS_EN {VALUE} TRIPPED {VALUE}$")
+SLICE_RESET_CASE = re.compile(rf"^case ([\w.]+): sequencer DOMAIN_EN {BUS} DONE {VALUE} FAULT {VALUE}, "
+                              rf"modules PASS_EN {BUS} TRIPPED {BUS} PG {BUS} RDY {BUS} US {BUS}$")
 RESET_FIGURE = re.compile(r"^reset_unknowns = (\d+)$")
+
+# Each set is the design, its self-checking testbench and its reset test.
+SETS = {
+    "module": {
+        "design": ["model/weave_shunt_model.sv", "rtl/undershunt_filter.sv"],
+        "logic": ("logic_tb", "model/logic_tb.sv"),
+        "reset": ("reset_tb", "model/reset_tb.sv"),
+        "reset_case": RESET_CASE,
+    },
+    "slice": {
+        "design": ["model/weave_shunt_model.sv", "rtl/undershunt_filter.sv", "rtl/slice_sequencer.sv"],
+        "logic": ("slice_tb", "model/slice_tb.sv"),
+        "reset": ("slice_reset_tb", "model/slice_reset_tb.sv"),
+        "reset_case": SLICE_RESET_CASE,
+    },
+}
 
 
 class BenchError(Exception):
@@ -84,19 +102,20 @@ def read_logic(text):
     return cases, figure
 
 
-def read_reset(text):
-    """Case lines and the number of unknown outputs of reset_tb, counted from the case lines."""
+def read_reset(text, pattern=RESET_CASE):
+    """Case lines and the number of unknown outputs of a reset test, counted bit by bit from the
+    case lines."""
     lines = text.splitlines()
     figure = figure_line(lines, RESET_FIGURE, "reset_unknowns")
     cases, counted = [], 0
     for line in lines:
         if RESET_FIGURE.match(line) or FINISH.match(line) or not line.strip():
             continue
-        match = RESET_CASE.match(line)
+        match = pattern.match(line)
         if not match:
             raise unexpected(line)
         cases.append(line)
-        counted += sum(value in "xXzZ" for value in match.groups()[1:])
+        counted += sum(value in "xXzZ" for group in match.groups()[1:] for value in group)
     if not cases:
         raise BenchError("no case lines")
     if counted != figure:
@@ -104,10 +123,10 @@ def read_reset(text):
     return cases, figure
 
 
-def simulate(name, bench, folder):
+def simulate(name, bench, design, folder):
     """Compile one bench with the model and the RTL from the project's root, and run it in folder."""
     image = folder / f"{name}.vvp"
-    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", name, bench, *DESIGN],
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", name, bench, *design],
                               cwd=ROOT, capture_output=True, text=True)
     (folder / f"{name}.compile.log").write_text(compiled.stdout + compiled.stderr)
     if compiled.returncode != 0:
@@ -122,11 +141,13 @@ def simulate(name, bench, folder):
     return done.stdout
 
 
-def report(logic_text, reset_text):
+def report(logic_text, reset_text, bench_set="module"):
+    chosen = SETS[bench_set]
+    logic_name, reset_name = chosen["logic"][0], chosen["reset"][0]
     cases, failures = read_logic(logic_text)
-    reset_cases, unknowns = read_reset(reset_text)
-    lines = [line if line.startswith(" ") else f"logic_tb {line}" for line in cases]
-    lines += [f"reset_tb {line}" for line in reset_cases]
+    reset_cases, unknowns = read_reset(reset_text, chosen["reset_case"])
+    lines = [line if line.startswith(" ") else f"{logic_name} {line}" for line in cases]
+    lines += [f"{reset_name} {line}" for line in reset_cases]
     for line in lines:
         if FIGURE_LIKE.search(line):
             raise unexpected(line)
@@ -138,7 +159,10 @@ def main():
     parser.add_argument("folder", nargs="?", type=pathlib.Path, help="run folder, else $SIGNOFF_DIR")
     parser.add_argument("--logs", nargs=2, type=pathlib.Path, metavar=("LOGIC_LOG", "RESET_LOG"),
                         help="read the logs of an earlier run and simulate nothing")
+    parser.add_argument("--set", dest="bench_set", choices=sorted(SETS), default="module",
+                        help="the module's logic or the slice's sequencer (default module)")
     args = parser.parse_args()
+    chosen = SETS[args.bench_set]
     try:
         if args.logs:
             texts = [path.read_text() for path in args.logs]
@@ -151,8 +175,9 @@ def main():
             missing = [tool for tool in ("iverilog", "vvp") if shutil.which(tool) is None]
             if missing:
                 raise BenchError(f"not on PATH: {' '.join(missing)}")
-            texts = [simulate(name, bench, folder) for name, bench in BENCHES.items()]
-        print("\n".join(report(*texts)))
+            texts = [simulate(name, bench, chosen["design"], folder)
+                     for name, bench in (chosen["logic"], chosen["reset"])]
+        print("\n".join(report(*texts, args.bench_set)))
     except (BenchError, OSError) as error:
         sys.exit(f"run_logic: {error}")
 
