@@ -20,7 +20,7 @@ STRESS_CORNERS := tt slow_cold fast_hot
 STRESS_RUNS := startup_0 startup_10m loadstep shutdown_en shutdown_trip shutdown_persist
 STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=build/stress/%.$(corner).raw))
 
-.PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset datasheet clean
+.PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset flow-sequencer datasheet clean
 all: netlists models logic benches/clock_burst.spice layout
 
 netlists: $(NETLISTS)
@@ -147,6 +147,10 @@ $(FLOW_NETLIST):
 
 upset: $(FLOW_NETLIST)
 	flow/upset.sh $< build/flow/upset
+
+# the slice's sequencer through the same flow
+flow-sequencer:
+	flow/run.sh --design slice_sequencer build/flow-sequencer
 
 # Outside CI: the datasheet's plots in doc/ and its noise figure, from runs kept in build/datasheet.
 # The loop runs are the stability benches at each phase-margin row's worst point, and they also

@@ -1,8 +1,10 @@
 # OpenROAD hook after the clock tree, for timing repair against the SDC as written
-source [file join [file dirname [info script]] dont_touch_copies.tcl]
+if { [info exists ::env(DONT_TOUCH_TCL)] } {
+  source $::env(DONT_TOUCH_TCL)
+}
 
 set ::clock_tree_built 1
-read_sdc $::env(UNDERSHUNT_SDC)
+read_sdc $::env(BLOCK_SDC)
 set_propagated_clock [all_clocks]
 estimate_parasitics -placement
 

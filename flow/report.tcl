@@ -1,5 +1,5 @@
 # Timing of the routed block at each corner, with the parasitics that the flow extracted.
-# Run through the flow's Makefile (make run), so the corners and paths come from config.mk.
+# Run through the flow's Makefile (make run), so the corners and paths come from the block's configuration.
 set report $::env(TIMING_REPORT)
 
 source $::env(SCRIPTS_DIR)/util.tcl
@@ -8,7 +8,7 @@ read_db $::env(RESULTS_DIR)/6_final.odb
 read_spef $::env(RESULTS_DIR)/6_final.spef
 
 set ::clock_tree_built 1
-read_sdc $::env(UNDERSHUNT_SDC)
+read_sdc $::env(BLOCK_SDC)
 set_propagated_clock [all_clocks]
 
 # one section for each corner and check, read by tools/flow_report.py

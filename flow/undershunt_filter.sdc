@@ -1,4 +1,4 @@
-# undershunt_filter constraints for flow/config.mk
+# undershunt_filter constraints for flow/undershunt_filter.mk
 
 # CLK is the 1 MHz system clock, and the filter needs nothing faster.
 create_clock -name clk -period 1000 [get_ports CLK]

@@ -55,3 +55,10 @@ def test_a_missing_or_garbled_input_fails(timing, route):
     assert done.returncode != 0
     assert done.stdout == ""
     assert "flow_report:" in done.stderr
+
+
+def test_the_sequencer_report_gives_its_worst_paths():
+    # two paths a section: the bound to an output first, then a register to register path
+    text = (CASES / "flow_timing_sequencer.rpt").read_text()
+    assert flow_report.worst_slacks(text, ["slow", "fast"]) == (88.4234, 0.2051)
+    assert flow_report.section_slacks(text)[("slow", "max")] == [88.4234, 975.3709]
