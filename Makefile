@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 COMBINED := $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice
 CORNERS := tt ss ff
 
-LEAVES := bias ldo shunt_amp sense shunt undershunt
+LEAVES := bias ldo shunt_amp sense shunt undershunt power_good
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 MODELS := $(CORNERS:%=build/models/%.spice)
 

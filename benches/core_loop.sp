@@ -14,7 +14,7 @@ rload vout 0 {1.8/max(iload, 1e-7)}
 rpass vddl pass_en 1k
 
 * SGA drives SG directly, and FBT drives FB
-xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb pg weave_shunt_analog
 
 * a guess toward the running state, since the clamped state with the bias off also solves
 .nodeset v(vin)={2.2+100*iin} v(xdut.x)=2.2 v(rdy)=1.5

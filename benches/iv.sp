@@ -28,7 +28,7 @@ bload vout 0 i={v(load) * min(1, max(v(vout), 0) / 0.3)}
 * PASS_EN held high from VDDL, as the logic would
 rpass vddl pass_en 1k
 
-xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb pg weave_shunt_analog
 
 * the first 20 us, the start-up, are not written
 .control

@@ -13,7 +13,7 @@ cout vout 0 2.2n
 rbase vout 0 1.8k
 istep vout 0 pwl(0 0 40u 0 41u 8m 60u 8m 61u 0)
 
-xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
+xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped pg rdy vddl weave_shunt
 
 .save v(vin) v(vout) v(tripped)
 .tran {50n/stepdiv} 80u uic

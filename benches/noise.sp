@@ -21,7 +21,7 @@ iout vout 0 dc {iload}
 * PASS_EN held high from VDDL, as the logic would
 rpass vddl pass_en 1k
 
-xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb pg weave_shunt_analog
 
 * resistors alone at 1 uA, for the thermal-noise check
 ihigh 0 rhigh dc 1u ac 1

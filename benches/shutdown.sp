@@ -28,9 +28,9 @@ cservo servo 0 1n
 ven2 en2_src 0 pwl(0 0 {ten} 0 {ten+10n} {vdd} {ten_off} {vdd} {ten_off+10n} 0)
 ren2 en2_src en2 1k
 
-xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shunt
+xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped pg rdy vddl weave_shunt
 
-.save v(vin) v(vout) v(tripped) v(xdut.pass_en) v(xdut.rdy) v(us) i(vssp)
+.save v(vin) v(vout) v(tripped) v(xdut.pass_en) v(rdy) v(us) i(vssp)
 .ic v(servo)=0
 .tran {50n/stepdiv} {tstop} uic
 
@@ -40,7 +40,7 @@ xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shun
 .meas tran tripped_end avg v(tripped) from={tstop - 4u} to={tstop}
 .meas tran ishunt_min min i(vssp) from=40u to=70u
 .meas tran pass_en_end avg v(xdut.pass_en) from={tstop - 4u} to={tstop}
-.meas tran rdy_least min v(xdut.rdy) from=20u to={tstop}
+.meas tran rdy_least min v(rdy) from=20u to={tstop}
 * The pass must be off at the end, and a trip (events 1 and 2) latched, or the peak means nothing.
 * Event 2 must trip through the filter with RDY high throughout, not through a brown-out.
 .meas tran vin_peak param='pass_en_end > 0.5 ? 99 : (event > 0.5 ? (tripped_end > 1.0 ? (event > 1.5 ? (rdy_least > 1.0 ? peak_after : 99) : peak_after) : 99) : peak_after)'

@@ -16,7 +16,7 @@ rpass vddl pass_en 1k
 vlg lg_fwd lg_ret dc 0 ac 0
 ilg 0 lg_ret dc 0 ac 0
 
-xdut vin vout vss vssp vref vofs pass_en us rdy vddl lg_ret lg_fwd fb fb weave_shunt_analog
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl lg_ret lg_fwd fb fb pg weave_shunt_analog
 
 * a guess toward the running state, since the clamped state with the bias off also solves
 .nodeset v(vin)={2.2+100*iin} v(xdut.x)=2.2 v(rdy)=1.5

@@ -10,9 +10,9 @@ cin vin 0 {cinput}
 cout vout 0 4.7n
 rload vout 0 {1.8/max(iload, 1e-7)}
 
-xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
+xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped pg rdy vddl weave_shunt
 
-.save v(vin) v(vout) v(tripped) v(xdut.rdy) v(xdut.pass_en)
+.save v(vin) v(vout) v(tripped) v(rdy) v(xdut.pass_en)
 .tran {50n/stepdiv} 70u uic
 
 * settle_us is the last entry into the 2% band, and counts as never when the run ends outside it
@@ -24,5 +24,5 @@ xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 .meas tran vout_peak max v(vout)
 .meas tran vin_min_after_en min v(vin) from={ten} to=70u
 .meas tran vout_before_en max v(vout) from=0 to={ten}
-.meas tran rdy_us when v(xdut.rdy)=0.7 rise=1
+.meas tran rdy_us when v(rdy)=0.7 rise=1
 .end

@@ -12,7 +12,7 @@ cin vin 0 1n
 cout vout 0 2.2n
 bload vout 0 i={((iin - 2m) * min(1, max(0, (time - 15u) / 5u)) + 2.5m * min(1, max(0, (time - 30u) / 80u))) * min(1, max(v(vout), 0) / 0.3)}
 
-xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped weave_shunt
+xdut vin vout vss vssp vref vofs clk en p5 p4 p3 p2 p1 p0 us tripped pg rdy vddl weave_shunt
 
 .save v(vin) v(vout) i(vssp) v(us)
 .tran {50n/stepdiv} 72u uic

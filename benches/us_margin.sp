@@ -17,7 +17,7 @@ cout vout 0 2.2n
 bload vout 0 i={max(0, 3.8m * min(1, max(0, (time - 2u) / 20u)) - 3.2m * min(1, max(0, (time - 25u) / 40u))
 + + 0.2m * min(1, max(0, (time - 65u) / 60u)) - i(vss)) * min(1, max(v(vout), 0) / 0.3)}
 
-xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+xdut vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb pg weave_shunt_analog
 
 .control
 save v(vin) v(vout) v(us) v(vref) v(vddl) v(rdy) v(xdut.xus.rus) i(vssp)

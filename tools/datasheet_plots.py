@@ -366,7 +366,7 @@ def plot_load_step(raw, path, source):
 
 
 def plot_startup(raw, path, source):
-    time, (vin, vout, rdy, pass_en) = waveforms(raw, ["v(vin)", "v(vout)", "v(xdut.rdy)", "v(xdut.pass_en)"])
+    time, (vin, vout, rdy, pass_en) = waveforms(raw, ["v(vin)", "v(vout)", "v(rdy)", "v(xdut.pass_en)"])
     fig, (upper, lower) = figure(2, 4.4)
     upper.plot(time * 1e6, vin, color="#555555", label="VIN")
     upper.plot(time * 1e6, vout, color=COLOURS["tt"], label="VOUT")

@@ -20,7 +20,7 @@ rpass vddl pass_en 1k
 cout vout 0 2.2n
 rload vout 0 {rload}
 
-xanalog vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb weave_shunt_analog
+xanalog vin vout vss vssp vref vofs pass_en us rdy vddl sg sg fb fb pg weave_shunt_analog
 
 .nodeset v(vin)=3.3 v(rdy)=1.5 v(vddl)=1.5 v(vout)=1.8 v(xanalog.x)=2.2
 
