@@ -45,6 +45,6 @@ xload pg vss vss vddl vddl pg_buf sky130_fd_sc_hd__buf_1
 .meas tran hysteresis_mv param='(vth_rise - vth_fall) * 1e3'
 
 .meas tran vddl_level avg v(vddl) from=10u to=15u
-.meas tran iq_low_ua avg par('i(vss_pg) * 1e6') from=10u to=15u
-.meas tran iq_high_ua avg par('i(vss_pg) * 1e6') from=155u to=160u
+.meas tran iq_pg_low_ua avg par('i(vss_pg) * 1e6') from=10u to=15u
+.meas tran iq_pg_high_ua avg par('i(vss_pg) * 1e6') from=155u to=160u
 .end
