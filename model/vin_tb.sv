@@ -11,14 +11,14 @@ module vin_tb;
     logic clk, en;
     logic [5:0] persist;
     real vin, vout, ishunt;
-    logic us, rdy, pass_en, tripped;
+    logic us, rdy, pass_en, tripped, pg;
 
     weave_shunt_model #(
 `include "model_params.svh"
     ) dut (
         .IIN(iin), .RLOAD(rload), .CLK(clk), .EN(en), .PERSIST(persist),
         .VIN(vin), .VOUT(vout), .ISHUNT(ishunt), .US(us), .RDY(rdy), .PASS_EN(pass_en),
-        .TRIPPED(tripped)
+        .TRIPPED(tripped), .PG(pg)
     );
 
     // 1 MHz clock
@@ -39,6 +39,7 @@ module vin_tb;
         $display("model ishunt_a %.6e", ishunt);
         $display("model pass_en %0d", pass_en);
         $display("model tripped %0d", tripped);
+        $display("model pg %0d", pg);
         $finish;
     end
 

@@ -186,13 +186,15 @@ def test_transistor_run_missing_a_result_fails(name):
 # the model run and the comparison
 
 def test_model_output():
-    values = model_bench.read_model("model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 1\n")
+    values = model_bench.read_model("model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 1\nmodel pg 1\n")
     assert values["vin_v"] == 3.347
 
 
-@pytest.mark.parametrize("text", ["model vout_v 1.81\nmodel pass_en 1\n",
-                                  "model vin_v 3.3x\nmodel vout_v 1.81\nmodel pass_en 1\n",
-                                  "model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 0\n"])
+@pytest.mark.parametrize("text", ["model vout_v 1.81\nmodel pass_en 1\nmodel pg 1\n",
+                                  "model vin_v 3.3x\nmodel vout_v 1.81\nmodel pass_en 1\nmodel pg 1\n",
+                                  "model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 0\nmodel pg 1\n",
+                                  "model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 1\nmodel pg 0\n",
+                                  "model vin_v 3.347\nmodel vout_v 1.81\nmodel pass_en 1\n"])
 def test_bad_model_output_fails(text):
     with pytest.raises(BenchError):
         model_bench.read_model(text)
@@ -201,3 +203,64 @@ def test_bad_model_output_fails(text):
 def test_error_sign():
     assert model_bench.error_pct(3.366, 3.3) == pytest.approx(2.0)
     assert model_bench.error_pct(3.3, 3.366) == pytest.approx(-1.9608, abs=1e-4)
+
+
+# power good
+
+def pg_ramp(rise=1.71, fall=1.69, points=241, end=250e-6):
+    """VOUT 1.65 V up to 1.77 V and back, PG at VDDL between its thresholds' crossings."""
+    up = np.linspace(1.65, 1.77, points // 2 + 1)
+    vout = np.concatenate([up, up[::-1][1:]])
+    time = np.linspace(0.0, end, vout.size)
+    turn = up.size - 1
+    index = np.arange(vout.size)
+    on_way_up = (index <= turn) & (vout > rise)
+    on_way_down = (index > turn) & (vout > fall)
+    vddl = np.full(vout.size, 1.6)
+    return time, vout, np.where(on_way_up | on_way_down, 1.6, 0.0), vddl
+
+
+def test_power_good_thresholds_of_a_known_ramp():
+    rise, fall = model_bench.power_good_thresholds(*pg_ramp())
+    assert rise == pytest.approx(1.71, abs=1e-3)
+    assert fall == pytest.approx(1.69, abs=1e-3)
+
+
+def test_power_good_thresholds_keep_their_edges():
+    rise, fall = model_bench.power_good_thresholds(*pg_ramp(rise=1.73, fall=1.67))
+    assert (rise, fall) == (pytest.approx(1.73, abs=1e-3), pytest.approx(1.67, abs=1e-3))
+
+
+def test_power_good_with_inverted_hysteresis_fails():
+    with pytest.raises(BenchError, match="not above"):
+        model_bench.power_good_thresholds(*pg_ramp(rise=1.69, fall=1.71))
+
+
+def test_power_good_that_never_rises_fails():
+    time, vout, pg, vddl = pg_ramp()
+    with pytest.raises(BenchError, match="never"):
+        model_bench.power_good_thresholds(time, vout, np.zeros(pg.size), vddl)
+
+
+def test_power_good_record_cut_short_fails():
+    with pytest.raises(BenchError, match="before the ramp's end"):
+        model_bench.power_good_thresholds(*pg_ramp(end=120e-6))
+
+
+# the parameter set against the model's own list
+
+def test_every_model_parameter_has_a_block_result():
+    declared = model_bench.declared_parameters(model_bench.MODEL.read_text())
+    assert "VPG_RISE_V" in declared and "VPG_FALL_V" in declared
+    params = model_bench.parameters(ldo_results(), shunt_results(), 5e-4, 6e-4, 0.08, 2.0)
+    params.update(VPG_RISE_V=1.715, VPG_FALL_V=1.690)
+    model_bench.check_complete(params, declared)
+
+
+def test_a_missing_or_unknown_parameter_fails():
+    declared = ["R3_OHM", "VPG_RISE_V", "VPG_FALL_V"]
+    with pytest.raises(BenchError, match="VPG_FALL_V"):
+        model_bench.check_complete({"R3_OHM": 1e4, "VPG_RISE_V": 1.715}, declared)
+    with pytest.raises(BenchError, match="VPG_LEVEL_V"):
+        model_bench.check_complete({"R3_OHM": 1e4, "VPG_RISE_V": 1.715, "VPG_FALL_V": 1.69,
+                                    "VPG_LEVEL_V": 1.7}, declared)

@@ -5,6 +5,7 @@ model against the transistors at 12 mA."""
 import argparse
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -14,8 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
-MODEL_SOURCES = [ROOT / "model" / "vin_tb.sv", ROOT / "model" / "weave_shunt_model.sv",
-                 ROOT / "rtl" / "undershunt_filter.sv"]
+MODEL = ROOT / "model" / "weave_shunt_model.sv"
+MODEL_SOURCES = [ROOT / "model" / "vin_tb.sv", MODEL, ROOT / "rtl" / "undershunt_filter.sv"]
 ANALOG = ROOT / "spice" / "weave_shunt_analog.spice"
 
 # input voltages of ldo_sense's operating points; the middle one is the model's VIQ
@@ -24,6 +25,9 @@ VOFS_V = 2.2
 LOAD_OHM = 180.0
 VOUT_V = 1.8
 VOUT_BAND = 0.02
+
+# end of the power-good deck's VOUT ramp
+PG_RAMP_END_S = 250e-6
 
 # ngspice reads this from the run folder; one thread, since signoff runs corners side by side
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -108,6 +112,34 @@ def dropout(vin, vout, rdy):
     return vin_at_dropout - held, vrdy
 
 
+def power_good_thresholds(time, vout, pg, vddl, end_s=PG_RAMP_END_S):
+    """VOUT where PG rises on the way up and where it falls on the way down."""
+    if time[-1] < end_s * (1.0 - 1e-6):
+        raise BenchError(f"pg.txt ends at {time[-1]:g} s, before the ramp's end at {end_s:g} s")
+    level = pg - 0.5 * vddl
+    turn = int(np.argmax(vout))
+    rise = crossing(vout[: turn + 1], level[: turn + 1], 0.0, falling=False)
+    fall = crossing(vout[turn:], level[turn:], 0.0, falling=True)
+    if rise <= fall:
+        raise BenchError(f"PG rises at {rise:.4f} V, not above where it falls, {fall:.4f} V")
+    return rise, fall
+
+
+def declared_parameters(text):
+    """Names of the model's real parameters, in the order of its source."""
+    return re.findall(r"^\s*parameter\s+real\s+(\w+)\s*=", text, re.MULTILINE)
+
+
+def check_complete(params, declared):
+    """Every parameter of the model comes from a block run, and no other."""
+    missing = [name for name in declared if name not in params]
+    if missing:
+        raise BenchError(f"no block result for the model parameters {', '.join(missing)}")
+    unknown = [name for name in params if name not in declared]
+    if unknown:
+        raise BenchError(f"the model has no parameters {', '.join(unknown)}")
+
+
 def transistor_vin(results):
     """VIN of the transistor run, which counts only with VOUT in its 2% band and RDY high."""
     deck = "transistors"
@@ -186,11 +218,13 @@ def read_model(text):
                 values[fields[1]] = float(fields[2])
             except ValueError:
                 raise BenchError(f"model run: unparsed line {line!r}") from None
-    for name in ("vin_v", "vout_v", "pass_en"):
+    for name in ("vin_v", "vout_v", "pass_en", "pg"):
         if name not in values:
             raise BenchError(f"model run: no {name} printed")
     if values["pass_en"] != 1.0:
         raise BenchError("model run: the pass is off at 12 mA")
+    if values["pg"] != 1.0:
+        raise BenchError("model run: PG is low at 12 mA with the pass on")
     return values
 
 
@@ -213,7 +247,7 @@ def run(command, log, cwd, timeout):
 
 
 def simulate(folder, header, netlist):
-    """The three block decks in the run folder."""
+    """The block decks in the run folder."""
     for source, name in ((header, "header.spice"), (netlist, "cells.spice")):
         target = folder / name
         if not source.is_file():
@@ -226,7 +260,7 @@ def simulate(folder, header, netlist):
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     results = {}
-    for deck in ("ldo_sense", "shunt_trip", "transistors"):
+    for deck in ("ldo_sense", "shunt_trip", "power_good", "transistors"):
         shutil.copyfile(DECKS / f"{deck}.sp", folder / f"{deck}.sp")
         text = run(["ngspice", "-b", f"{deck}.sp"], folder / f"{deck}.log", folder, SPICE_TIMEOUT_S)
         results[deck] = read_results(text, deck)
@@ -252,6 +286,9 @@ def main():
         vin, vout, rdy, _ = read_columns(folder / "dropout.txt", 3)
         vdrop, vrdy = dropout(vin, vout, rdy)
         params = parameters(results["ldo_sense"], results["shunt_trip"], trip, release, vdrop, vrdy)
+        time, vout, pg, vddl = read_columns(folder / "pg.txt", 3)
+        params["VPG_RISE_V"], params["VPG_FALL_V"] = power_good_thresholds(time, vout, pg, vddl)
+        check_complete(params, declared_parameters(MODEL.read_text()))
         (folder / "model_params.svh").write_text(parameter_text(params))
 
         transistors = transistor_vin(results["transistors"])
