@@ -628,6 +628,34 @@ Fault that did not move the line
    ratio from 100.4 to 173.7 at tt and puts VIN 8.1% under the line at the same point. These
    figures come from ``signoff sim`` of the dc and model benches at tt on patched copies.
 
+Slice sequencer
+---------------
+
+The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. Every flag from the
+modules passes a two-flop synchroniser, so the state machine acts on a pin two edges after the
+edge that sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
+edge after the previous one's PG, and DONE on the third edge after the last PG. A PG still low
+at the 127th edge after its enable sets FAULT two edges later, and a TRIPPED sets FAULT two
+edges after it rises. ``model/slice_tb.sv`` checks each of these counts.
+
+Bench blind to the start condition and to trips while stepping
+   The first cut of ``slice_tb`` passed a sequencer that left US out of its start condition,
+   and one that went on counting towards the next domain after a module had tripped. In the
+   model US is high only where VIN is under the 2.4 V ready level, so no module could show US
+   high with RDY high. Module 2 of the bench now reports ready at 2.2 V, as the bias can on a
+   slow line ramp (design review, DR27), and a further case browns module 0 out while the
+   sequencer counts down to domain 2. Both changed sequencers now fail (5 and 1 failed checks).
+
+Synchroniser stages in one time step
+   A first transistor run of ``build/logic/slice_sequencer.spice`` at tt, clocked at 10 MHz by
+   an ideal source with 1 ns edges and a 1 ns step limit (``method=gear``), enabled domain 0
+   on the second edge after EN instead of the third. Both stages of the EN and RDY
+   synchronisers changed on the same clock edge, because one time step spanned the edge and
+   the first stage's output. With a 0.1 ns step limit, or with CLK through a
+   sky130_fd_sc_hd__clkbuf_4 at the 1 ns limit, the release took its three edges. The slice
+   must therefore drive the sequencer's CLK through such a buffer, as weave_shunt does for
+   undershunt_filter.
+
 Open
 ----
 

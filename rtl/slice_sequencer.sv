@@ -17,10 +17,10 @@ module slice_sequencer (
     output logic       FAULT
 );
 
-    // Counts are referred to the PG pins. The synchronisers delay every flag by two edges, so a
-    // PG sampled at an edge reaches the state machine two edges later: the timeout judges the
-    // sample taken at the 127th edge after the enable, and the next domain rises on the 8th
-    // edge after PG rose.
+    // Counts are referred to the PG pins. The synchronisers delay every flag by two edges, so
+    // the timeout acts two edges after the sample taken at the 127th edge after the enable, and
+    // the step waits five edges once PG is seen, which puts the next domain on the 8th edge
+    // after PG rose.
     localparam int SYNC_EDGES = 2;
     localparam int STEP_EDGES = 8;
     localparam int TIMEOUT_EDGES = 127;
