@@ -382,6 +382,41 @@ Margin over VREF
    fast_hot    0.387, 0.378, 0.373             335            1.96        0.000
    ==========  ==============================  =============  ==========  ==============
 
+Power good
+----------
+
+The power-good cell compares VOUT, through a divider of its own, with VREF. Three units of
+100 kohm sit above the comparator's input DIV and seven units and a short trim below it, so PG
+rises at 1.2 V x 10 / 7.059 = 1.710 V. Under the trim, RH (0.288 units) is shorted by MHS while
+the comparator output CO is high, that is while VOUT is low. Once VOUT passes the threshold, CO
+falls, RH enters the divider and the release drops to 1.690 V. The hysteresis is a ratio of
+resistors, so the bias current does not set it. The comparator runs from VIN on 5 V devices,
+because its inputs at 1.2 V leave too little room under VDDL at slow_cold. A 5 V inverter on
+VDDL brings CO down to VDDL levels, and a NAND with PASS_EN and an inverter give PG, which stays
+low whenever the pass is off, whatever VOUT reads. The cell draws 3.6 to 6.8 uA over the
+sign-off corners and samples, divider included.
+
+Below about 0.6 V of VDDL every gate of the output is in weak inversion, and PG follows about
+40% of VDDL (0.20 V at 0.66 us in dc at tt, commit 6ffbfcd). No logic on VDDL works there, so
+the benches judge PG only once the line is up.
+
+Divider ratio under the node shunts
+   The first divider had 17 and 40 identical units of 17.6 kohm, for an exact 1.71 V, and
+   ``power_good`` at tt read 1.7293 V rising and 1.7047 V falling. Every bench runs with
+   ``rshunt=1e9``, and the 57 units with their inner head nodes put over a hundred 1 Gohm
+   shunts on a string that carries only 1.8 uA, which pulled DIV down by about 1%. The same
+   deck run without ``rshunt`` put DIV at 1.1896 V with VOUT at 1.695 V, the design ratio,
+   against 1.1780 V with it. The divider now has ten long units and a trim, and the shift is about 3 mV: DIV passes
+   VREF at VOUT 1.7127 V rising and 1.6930 V falling at tt.
+
+Thresholds on a ramp
+   The comparator's first stage runs on about 0.7 uA a side, and at the bench's ramp of
+   1 mV/us PG switches about 2.6 us after DIV passes VREF. The bench therefore reads each
+   threshold about 2.5 mV outward, 1.7154 and 1.6906 V at tt, and a hysteresis of 24.8 mV
+   against 19.8 mV static. Over eight samples at each sign-off corner the rising threshold is
+   1.7093 to 1.7205 V with a sigma of 2.3 to 2.6 mV, and the hysteresis 23.5 to 26.9 mV
+   (``signoff sim`` of power_good at commit 96f46e0, schematic).
+
 Shunt device returns
 --------------------
 
