@@ -632,12 +632,13 @@ MIM clearance and via pads
 Model
 -----
 
-The model takes every parameter from three block decks that the model bench runs at its
+The model takes every parameter from four block decks that the model bench runs at its
 corner (``benches/model``): the bias, the LDO and the drawn core with X held at VOFS, the shunt
-loop closed at a fixed input with the under-shunt comparator, and the whole analog part at
-12 mA with PASS_EN held high. R3 is the slope of the current into X between 3.0 and 3.8 V,
-the two sense ratios come from the replica currents, and Iq is every block current but the
-shunt device's, less R3's.
+loop closed at a fixed input with the under-shunt comparator, the power-good cell with VOUT
+ramped at 1 mV/us through both thresholds, and the whole analog part at 12 mA with PASS_EN
+held high. R3 is the slope of the current into X between 3.0 and 3.8 V, the two sense ratios
+come from the replica currents, and Iq is every block current but the shunt device's, less
+R3's. The bench fails when any parameter that the model declares has no block result.
 
 Zero-time loop in the model
    The first model run did not end. Under an overload RDY, PASS_EN and VIN toggled within one
