@@ -119,6 +119,8 @@ stepcheck: all
 			-j $(SIGNOFF_CORES) --out build/stepcheck/div$$divider 2>&1 | tee build/stepcheck/div$$divider.txt; \
 		signoff sim signoff/weave_shunt.toml share --corner tt --samples 2 --at stepdiv=$$divider \
 			-j $(SIGNOFF_CORES) --out build/stepcheck/share$$divider 2>&1 | tee build/stepcheck/share$$divider.txt; \
+		signoff sim signoff/weave_shunt.toml power_good --corner tt --samples 0 --at stepdiv=$$divider \
+			-j $(SIGNOFF_CORES) --out build/stepcheck/power_good$$divider 2>&1 | tee build/stepcheck/power_good$$divider.txt; \
 	done
 
 # The model's long records at each corner, with the parameters of a fresh model bench run.
