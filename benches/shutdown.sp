@@ -31,6 +31,11 @@ ren2 en2_src en2 1k
 xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shunt
 
 .save v(vin) v(vout) v(tripped) v(xdut.pass_en) v(xdut.rdy) v(us) i(vssp)
+* The flip-flops' storage nodes hold 1 to 4 fC against ngspice's default charge tolerance of 10 fC,
+* and with it the flag's rising edge once reset the filter's count with the clock low. Event 2
+* waits for a trip that only the count may cause, so it tightens the tolerance, at about twice
+* the CPU time.
+.option chgtol={event > 1.5 ? 1e-15 : 1e-14}
 .ic v(servo)=0
 .tran {50n/stepdiv} {tstop} uic
 
@@ -41,7 +46,10 @@ xdut vin vout vss vssp vref vofs clk en2 p5 p4 p3 p2 p1 p0 us tripped weave_shun
 .meas tran ishunt_min min i(vssp) from=40u to=70u
 .meas tran pass_en_end avg v(xdut.pass_en) from={tstop - 4u} to={tstop}
 .meas tran rdy_least min v(xdut.rdy) from=20u to={tstop}
+* In event 2 the flag is up from about 36 us, and blanking ends near 74 us
+.meas tran tripped_early max v(tripped) from=20u to=72u
 * The pass must be off at the end, and a trip (events 1 and 2) latched, or the peak means nothing.
-* Event 2 must trip through the filter with RDY high throughout, not through a brown-out.
-.meas tran vin_peak param='pass_en_end > 0.5 ? 99 : (event > 0.5 ? (tripped_end > 1.0 ? (event > 1.5 ? (rdy_least > 1.0 ? peak_after : 99) : peak_after) : 99) : peak_after)'
+* Event 2 must trip through the filter after blanking with RDY high throughout, not through a
+* brown-out.
+.meas tran vin_peak param='pass_en_end > 0.5 ? 99 : (event > 0.5 ? (tripped_end > 1.0 ? (event > 1.5 ? (rdy_least > 1.0 && tripped_early < 0.5 ? peak_after : 99) : peak_after) : 99) : peak_after)'
 .end

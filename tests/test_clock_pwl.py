@@ -13,9 +13,9 @@ def test_edges_fall_at_the_period_and_time_only_grows():
     assert times == sorted(times) and len(set(times)) == len(times)
     rises = [time for (time, share), (_, before) in zip(points[1:], points) if share > before and before == 0]
     falls = [time for (time, share), (_, before) in zip(points[1:], points) if share < before and before == 1]
-    assert rises == [500.25, 1500.25, 2500.25]
-    assert falls == [990.25, 1990.25, 2990.25]
-    assert points[-1] == (2996.0, 0)
+    assert rises == [501, 1501, 2501]
+    assert falls == [991, 1991, 2991]
+    assert points[-1] == (2991, 0)
 
 
 def test_the_burst_file_is_what_the_generator_writes(tmp_path):

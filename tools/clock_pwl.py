@@ -4,9 +4,8 @@
 import argparse
 import sys
 
-# times within an edge (ns) and the share of the swing reached there; the flat points after
-# the ramp keep ngspice's steps short while the flip-flops switch
-EDGE = [(0, 0), (0.25, 0.25), (0.5, 0.5), (0.75, 0.75), (1, 1), (1.5, 1), (2, 1), (3, 1), (4, 1), (6, 1)]
+# times within an edge (ns) and the share of the swing reached there
+EDGE = [(0, 0), (1, 1)]
 
 
 def points(cycles, period_ns=1000, rise_ns=500, fall_ns=990):
