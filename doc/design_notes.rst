@@ -534,6 +534,27 @@ Whole logic settled into another state
    the mechanism is not proven, and the failure at 3 fC shows that the margin is small. Such
    an upset switches a module off, so it fails a row and cannot pass one that should fail.
 
+Flag edge that reset the count
+   With the shutdown bench's event 2 rerun and the filter's nodes saved, the module at tt tripped
+   at 45.5 us, about 30 us before blanking ends, yet the row was met, since it asked only for a
+   trip by the end. The under-shunt flag had risen at 36.2 us with the clock low, and two steps
+   later blanking and two bits of the count took new values in one 8.7 ns step while VDDL moved
+   by 5 mV. With the bench clock changed (below), the same edge set the count back from 27 to 3
+   and the module never tripped. ``chgtol=1e-15`` made both clocks trip at 81.5 us, eight cycles
+   after blanking, as the logic is written. Event 2 now runs at that tolerance (about twice the
+   CPU time, so the other events keep the default), and its input peak counts only when the
+   tripped state stayed low until 72 us. The peak of a trip after blanking is 4.83 V at tt and
+   5.34 V at fast_hot (``signoff sim`` on the schematic, before the power-good cell). The other
+   benches cannot pass on such an upset, because in them a trip fails a row.
+
+Clock edges
+   A dc run at tt spent 2200 of its 2711 time points in the 16 cycles of the clock burst, where
+   each edge of the bench clock carried ten breakpoints. With plain 1 ns edges, a breakpoint at
+   each end, the same run took 1480 points and 27% less CPU time, and VOUT, VIN, Iq, VOUT's
+   peak and PASS_EN agreed to every printed digit. startup, loadstep and undershunt at tt gave
+   the figures of the step table below within 0.05% on the new clock (``signoff sim``, schematic
+   cells, the core extracted).
+
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
    and once with a ten times tighter one (``signoff sim`` at commit e6dec20, extracted core,
