@@ -42,6 +42,15 @@ as 1) latches the tripped state, turns the pass device off and asserts TRIPPED. 
 while EN is high does the same, so a brown-out under overload latches off. EN low clears the
 latch.
 
+PG tells the chip that VOUT is up. A comparator on VIN reads VOUT through a divider of its own
+against VREF and asserts PG when VOUT rises through 1.71 V (95%). Once VOUT is past that
+threshold a resistor is switched into the divider, and PG stays high until VOUT falls under
+about 1.69 V, so the hysteresis is a ratio of resistors.
+PG is gated with PASS_EN, so it is low whenever the pass device is off, whatever VOUT reads.
+The cell draws 3.6 to 6.8 uA. It reads neither the LDO's divider, which the shutdown switch
+holds at 1.6 V while the module is off, nor anything before VDDL is up: below about 0.6 V of
+VDDL PG follows roughly 40% of it.
+
 EN must be low while the line comes up, and it must stay low until the line carries its final
 current. A module enabled earlier starts its output from a line that cannot yet carry the soft
 start and the load, so VIN collapses and the module latches itself off, either because RDY
@@ -73,12 +82,17 @@ PERSIST[5:0]  input      1.8 V logic   under-shunt persistence in clock cycles,
                                        PERSIST5 to PERSIST0 in SPICE
 US            output     VDDL          raw under-shunt flag
 TRIPPED       output     VDDL          latched shutdown
+PG            output     VDDL          power good: VOUT above 1.71 V rising, held
+                                       down to about 1.69 V, low while the pass is off
+RDY           output     VDDL          bias ready
+VDDL          output     1.3 to 1.8 V  the macro's logic supply, brought out for the
+                                       slice's sequencer
 ============  =========  ============  ==============================================
 
 VDDL is the macro's own logic supply, taken from VIN by a follower. In the dc bench at 4 mA in
 and 2 mA load it sits near 1.42 V at slow_cold, 1.59 V at tt and 1.78 V at fast_hot (Design
-notes, VDDL edges), so US and TRIPPED must be level-shifted or read by a comparator where the
-chip's logic runs at 1.8 V.
+notes, VDDL edges), so US, TRIPPED, PG and RDY must be level-shifted or read by a comparator where the
+chip's logic runs at 1.8 V. VDDL can feed only a small load, such as the slice's sequencer.
 
 Operating conditions
 --------------------
@@ -143,9 +157,12 @@ shunt                  shunt device, cascodes, degeneration,       schematic, to
                        sense and under-shunt replicas
 bias                   beta multiplier, start-up clamp, VDDL, RDY  schematic
 undershunt             under-shunt comparator                      schematic
+power_good             comparator on its own VOUT divider, gated   schematic
+                       with PASS_EN
 undershunt_filter      persistence filter and shutdown latch       synthesised sky130_fd_sc_hd
                                                                    cells as transistors; routed
                                                                    by the stock flow for timing
+slice_sequencer        start sequence of the four-module slice     as undershunt_filter
 =====================  ==========================================  ==============================
 
 Reference inputs
