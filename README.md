@@ -144,8 +144,9 @@ that everything that failed is listed in `signoff/pending`.
 | `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check at the three sign-off corners, `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml`, and the pending list |
 | `make crossings` | outside CI: the short benches at six crossed corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make stepcheck` | outside CI: each transient bench at tt with its step limit and with a ten times tighter one |
-| `make logic-bench` | the logic's testbench and reset test around the model, in Icarus |
+| `make logic-bench` | the testbenches and reset tests of the shutdown logic and of the slice sequencer, around the model, in Icarus |
 | `make flow` | undershunt_filter through the stock OpenROAD flow for sky130hd, timed at ss_n40C_1v28 and ff_n40C_1v95, then the gate-level upset run, into `build/flow/` |
+| `make flow-sequencer` | slice_sequencer through the same flow and corners, into `build/flow-sequencer/` |
 | `make model-records` | outside CI: the model bench at each corner, then the model's I-V line from 0 to 20 mA and PERSIST 1 to 63 against the time to trip, recorded in `doc/model_records.rst` |
 | `make datasheet` | outside CI: the runs behind the datasheet's plots and the noise estimate, and the plots in `doc/` |
 
@@ -155,12 +156,12 @@ that everything that failed is listed in `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf schematics: bias, ldo, shunt_amp, sense, shunt, undershunt |
-| `spice/` | the levels above them: shunt_core (the drawn core), weave_shunt_analog and weave_shunt |
+| `cells/` | xschem leaf schematics: bias, ldo, shunt_amp, sense, shunt, undershunt, power_good |
+| `spice/` | the levels above them: shunt_core (the drawn core), weave_shunt_analog, weave_shunt and the four-module weave_shunt_slice |
 | `layout/` | the Magic script that draws shunt_core with the kit's device generators |
-| `rtl/` | undershunt_filter in SystemVerilog and its synthesis script |
+| `rtl/` | undershunt_filter and slice_sequencer in SystemVerilog, with their synthesis scripts |
 | `model/` | the real-number model of the regulator, its testbenches and the model bench's Icarus top |
-| `flow/` | the OpenROAD-flow-scripts configuration, constraints and hooks for undershunt_filter, and the upset run |
+| `flow/` | the OpenROAD-flow-scripts settings shared by both logic blocks, a configuration and constraints for each, the hooks, and the upset run of undershunt_filter |
 | `benches/` | the ngspice decks that signoff runs, `benches/blocks/` with one bench for each leaf and the share mismatch run, and `benches/model/` with the model bench's block decks |
 | `signoff/` | the two configurations (the regulator, kind models, and the drawn core, kind analog), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossed corners, which CI does not run |
