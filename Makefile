@@ -163,7 +163,8 @@ DATASHEET_INPUTS := $(NETLISTS) $(MODELS) $(LOGIC) $(CORE_SCHEMATIC) build/layou
 	benches/common.spice benches/clock_running.spice benches/clock_burst.spice
 DATASHEET_RUNS := $(DATASHEET)/iv_tt.txt $(DATASHEET)/iv_slow_cold.txt $(DATASHEET)/iv_fast_hot.txt \
 	$(DATASHEET)/loop_shunt_slow_cold.txt $(DATASHEET)/loop_ldo_slow_cold.txt $(DATASHEET)/loop_ldo_fast_hot.txt \
-	$(DATASHEET)/tran/loadstep.raw $(DATASHEET)/tran/startup.raw $(DATASHEET)/noise/noise.raw
+	$(DATASHEET)/tran/loadstep.raw $(DATASHEET)/tran/startup.raw $(DATASHEET)/noise/noise.raw \
+	$(DATASHEET)/slice_start_tt.txt
 DATASHEET_SIM = signoff sim $(DATASHEET_CONFIG) $(1) --corner $(2) --samples 0 $(3) -j 1 --out $(DATASHEET)/$(1)/$(2) \
 	>$@.part 2>&1 || { cat $@.part; exit 1; }; mv $@.part $@
 
@@ -172,7 +173,7 @@ datasheet: all
 	$(PYTHON) tools/datasheet_plots.py plots --runs $(DATASHEET) --doc doc >$(DATASHEET)/figures.txt; \
 		status=$$?; cat $(DATASHEET)/figures.txt; exit $$status
 
-$(DATASHEET_CONFIG): tools/datasheet_plots.py benches/stab_shunt.sp benches/stab_ldo.sp signoff/weave_shunt.toml
+$(DATASHEET_CONFIG): tools/datasheet_plots.py benches/stab_shunt.sp benches/stab_ldo.sp benches/slice_start.sp signoff/weave_shunt.toml
 	$(PYTHON) tools/datasheet_plots.py prepare $(DATASHEET)
 
 $(DATASHEET)/iv_%.txt: benches/iv.sp $(DATASHEET_CONFIG) $(DATASHEET_INPUTS)
@@ -183,6 +184,9 @@ $(DATASHEET)/loop_ldo_slow_cold.txt: $(DATASHEET_CONFIG) $(DATASHEET_INPUTS) ben
 	$(call DATASHEET_SIM,loop_ldo,slow_cold,--at iin=0.016 --at iload=0.01)
 $(DATASHEET)/loop_ldo_fast_hot.txt: $(DATASHEET_CONFIG) $(DATASHEET_INPUTS) benches/loopgain.ngs
 	$(call DATASHEET_SIM,loop_ldo,fast_hot,--at iin=0.004 --at iload=0)
+
+$(DATASHEET)/slice_start_tt.txt: benches/slice_start.sp benches/slice_start.ngs $(DATASHEET_CONFIG) $(DATASHEET_INPUTS)
+	$(call DATASHEET_SIM,slice_timing,tt,--at iline=0.048 --at mode=0)
 
 $(DATASHEET)/tran/loadstep.raw: benches/loadstep.sp $(DATASHEET_INPUTS)
 	$(PYTHON) tools/run_deck.py $< --raw $@

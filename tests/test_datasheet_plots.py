@@ -334,3 +334,57 @@ def test_a_log_without_the_figure_fails(tmp_path):
         sheet.printed(log, "noise_10meg_uv")
     with pytest.raises(sheet.DataError):
         sheet.printed(log, "res_high_ratio")
+
+
+# slice start
+
+def slice_raw(path, enables=(10, 30, 50, 70), goods=(20, 40, 60, 80), done=81, vddl=1.5):
+    """Logic edges at the given microseconds on a 5 ns grid, VDDL steady."""
+    time = np.linspace(0, 100e-6, 20001)
+    step = lambda at: np.where(time >= at * 1e-6, vddl, 0.0)
+    vectors = {"time": time, "v(vin)": np.full_like(time, 3.4), "v(done)": step(done), "v(xslice.vddl0)": np.full_like(time, vddl)}
+    for domain in range(4):
+        vectors[f"v(vout{domain})"] = np.where(time >= goods[domain] * 1e-6, 1.8, 0.0)
+        vectors[f"v(xslice.domain_en{domain})"] = step(enables[domain])
+        vectors[f"v(pg{domain})"] = step(goods[domain])
+    return write_raw(path, vectors, plotname="Transient Analysis")
+
+
+def test_the_slice_edges_are_read_where_they_rise(tmp_path):
+    edges = sheet.slice_edges(slice_raw(tmp_path / "slice.raw", enables=(12, 31, 55, 70), goods=(25, 47, 66, 90), done=91))
+    assert [edges[f"enable{domain}"] * 1e6 for domain in range(4)] == pytest.approx([12, 31, 55, 70], abs=6e-3)
+    assert [edges[f"pg{domain}"] * 1e6 for domain in range(4)] == pytest.approx([25, 47, 66, 90], abs=6e-3)
+    assert edges["done"] * 1e6 == pytest.approx(91, abs=6e-3)
+
+
+def test_a_domain_that_never_rises_fails(tmp_path):
+    raw = slice_raw(tmp_path / "slice.raw", goods=(20, 40, 60, 200), done=200)
+    with pytest.raises(sheet.DataError, match="never rises"):
+        sheet.slice_edges(raw)
+
+
+def test_the_slice_run_needs_its_enables(tmp_path):
+    raw = slice_raw(tmp_path / "slice.raw")
+    text = raw.read_text().replace("v(xslice.domain_en2)", "v(other)")
+    raw.write_text(text)
+    with pytest.raises(sheet.DataError, match="domain_en2"):
+        sheet.slice_edges(raw)
+
+
+def test_the_slice_plot_stays_small(tmp_path):
+    png = tmp_path / "slice.png"
+    edges = sheet.plot_slice_start(slice_raw(tmp_path / "slice.raw"), png, "test case")
+    assert edges["done"] * 1e6 == pytest.approx(81, abs=6e-3)
+    data = png.read_bytes()
+    assert data.startswith(b"\x89PNG") and len(data) < sheet.SIZE_LIMIT
+
+
+def test_the_slice_deck_writes_its_waveforms_before_it_quits(tmp_path):
+    bench = tmp_path / "slice_start.sp"
+    bench.write_text("* test deck\n.include common.spice\n.control\nrun\nquit\n.endc\n.end\n")
+    lines = sheet.slice_deck(bench).splitlines()
+    assert lines[lines.index("quit") - 1] == "write slice_start.raw"
+    assert f".include {tmp_path / 'common.spice'}" in lines
+    bench.write_text("* no quit\n.control\nrun\n.endc\n.end\n")
+    with pytest.raises(sheet.DataError, match="quit"):
+        sheet.slice_deck(bench)

@@ -251,6 +251,19 @@ def loop_deck(path):
     return re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
 
 
+SLICE_QUIT = re.compile(r"(?m)^(\s*)quit\s*$")
+
+
+def slice_deck(path):
+    """The slice start bench, writing its saved waveforms to slice_start.raw before it quits."""
+    path = pathlib.Path(path)
+    text = path.read_text()
+    if len(SLICE_QUIT.findall(text)) != 1:
+        raise DataError(f"{path}: {len(SLICE_QUIT.findall(text))} quit lines, where one is due")
+    text = SLICE_QUIT.sub(lambda match: f"{match[1]}write slice_start.raw\n{match[0]}", text)
+    return re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
+
+
 def prepare(folder):
     """Write the loop decks and the configuration that runs them, with benches/iv.sp, under signoff sim."""
     folder = pathlib.Path(folder).resolve()
@@ -268,6 +281,9 @@ def prepare(folder):
         deck = folder / "decks" / f"{bench}.sp"
         deck.write_text(loop_deck(ROOT / "benches" / f"{bench}.sp"))
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"']
+    deck = folder / "decks" / "slice_start.sp"
+    deck.write_text(slice_deck(ROOT / "benches/slice_start.sp"))
+    lines += ["", "[[bench]]", 'name = "slice_timing"', f'deck = "{deck.relative_to(ROOT)}"']
     config = folder / "datasheet.toml"
     config.write_text("\n".join(lines) + "\n")
     return config
@@ -384,6 +400,64 @@ def plot_startup(raw, path, source):
     finish(fig, "Start-up: line ramped to 12 mA in 10 us, EN at 20 us, 10 mA load, tt", source, path)
 
 
+def first_rise(time, values, level, name):
+    """Time of the first rising crossing of level, interpolated between the two points around it."""
+    above = np.nonzero(values >= level)[0]
+    if len(above) == 0:
+        raise DataError(f"{name} never rises through {level:g} V")
+    index = above[0]
+    if index == 0:
+        raise DataError(f"{name} is already above {level:g} V at the start")
+    t0, t1, v0, v1 = time[index - 1], time[index], values[index - 1], values[index]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def slice_edges(raw):
+    """Each domain's enable and PG rise and the rise of DONE, at half of module 0's VDDL at the end."""
+    names = [f"v(xslice.domain_en{domain})" for domain in range(4)] + [f"v(pg{domain})" for domain in range(4)]
+    time, values = waveforms(raw, ["v(xslice.vddl0)", "v(done)"] + names)
+    level = values[0][-1] / 2
+    edges = {"done": first_rise(time, values[1], level, "DONE")}
+    for domain in range(4):
+        edges[f"enable{domain}"] = first_rise(time, values[2 + domain], level, f"DOMAIN_EN{domain}")
+        edges[f"pg{domain}"] = first_rise(time, values[6 + domain], level, f"PG{domain}")
+    return edges
+
+
+def plot_slice_start(raw, path, source):
+    """VIN and the four domains, then each domain's enable and PG as logic traces, with DONE."""
+    names = ["v(vin)"] + [f"v(vout{domain})" for domain in range(4)]
+    names += [f"v(xslice.domain_en{domain})" for domain in range(4)] + [f"v(pg{domain})" for domain in range(4)]
+    names += ["v(done)", "v(xslice.vddl0)"]
+    time, values = waveforms(raw, names)
+    edges = slice_edges(raw)
+    vin, vouts, enables, goods, done, vddl = values[0], values[1:5], values[5:9], values[9:13], values[13], values[14]
+    colours = ["#1f5fa8", "#2a9d8f", "#e9c46a", "#d1495b"]
+    fig, (upper, lower) = figure(2, 5.2)
+    microseconds = time * 1e6
+    upper.plot(microseconds, vin, color="#555555", label="VIN")
+    for domain, vout in enumerate(vouts):
+        upper.plot(microseconds, vout, color=colours[domain], label=f"VOUT{domain}")
+    upper.axhspan(1.764, 1.836, color="#999999", alpha=0.2, linewidth=0)
+    upper.set_ylabel("V")
+    upper.legend(fontsize=7, loc="lower right", ncol=5)
+    scale = vddl[-1]
+    for domain in range(4):
+        base = 2 * (3 - domain) + 1.2
+        lower.plot(microseconds, base + 0.8 * enables[domain] / scale, color=colours[domain], linewidth=1.2)
+        lower.plot(microseconds, base - 1 + 0.8 * goods[domain] / scale, color=colours[domain], linewidth=1.2, linestyle="--")
+        lower.text(microseconds[-1], base + 0.4, f" EN{domain}", fontsize=6.5, va="center")
+        lower.text(microseconds[-1], base - 0.6, f" PG{domain}", fontsize=6.5, va="center")
+    lower.plot(microseconds, 0.8 * done / scale, color="black", linewidth=1.2)
+    lower.text(microseconds[-1], 0.4, " DONE", fontsize=6.5, va="center")
+    lower.set_yticks([])
+    lower.set_xlabel("time (us)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    finish(fig, "Sequenced start of the slice, 48 mA line, domain loads 8, 5, 2 and 0 mA, tt", source, path)
+    return edges
+
+
 def plot_loops(runs, path, title, source):
     """Magnitude and phase of each run's worst case, the run's other cases in grey."""
     fig, (magnitude, phase) = figure(2, 4.8)
@@ -481,6 +555,12 @@ def make_plots(runs, doc):
     plot_load_step(runs / "tran/loadstep.raw", doc / "datasheet_load_step.png", f"benches/loadstep.sp at tt, {schematic}; {at}")
     plot_startup(runs / "tran/startup.raw", doc / "datasheet_startup.png",
                  f"benches/startup.sp at tt with iload=0.01, {schematic}; {at}")
+
+    slice_raw = single("slice_timing/tt/spec/slice_timing/*/slice_start.raw", runs)
+    edges = plot_slice_start(slice_raw, doc / "datasheet_slice_start.png",
+                             f"benches/slice_start.sp by signoff sim at tt, MODE 0, schematic cells, extracted core; {at}")
+    for name, seconds in edges.items():
+        figures[f"slice_{name}_us"] = seconds * 1e6
 
     shunt = {"slow_cold 12 mA in, 10 mA load": loop_run(runs / "loop_shunt/slow_cold", "loop_shunt")}
     ldo = {"slow_cold 16 mA in, 10 mA load": loop_run(runs / "loop_ldo/slow_cold", "loop_ldo"),
