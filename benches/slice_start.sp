@@ -47,6 +47,7 @@ if start_stop lt 299e-6
   resume
 end
 source benches/slice_start.ngs
+rusage time totaltime
 quit
 .endc
 .end
