@@ -20,7 +20,7 @@ STRESS_CORNERS := tt slow_cold fast_hot
 STRESS_RUNS := startup_0 startup_10m loadstep shutdown_en shutdown_trip shutdown_persist
 STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=build/stress/%.$(corner).raw))
 
-.PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset datasheet clean
+.PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset flow-sequencer datasheet clean
 all: netlists models logic benches/clock_burst.spice layout
 
 netlists: $(NETLISTS)
@@ -125,6 +125,8 @@ stepcheck: all
 			-j $(SIGNOFF_CORES) --out build/stepcheck/div$$divider 2>&1 | tee build/stepcheck/div$$divider.txt; \
 		signoff sim signoff/weave_shunt.toml share --corner tt --samples 2 --at stepdiv=$$divider \
 			-j $(SIGNOFF_CORES) --out build/stepcheck/share$$divider 2>&1 | tee build/stepcheck/share$$divider.txt; \
+		signoff sim signoff/weave_shunt.toml power_good --corner tt --samples 0 --at stepdiv=$$divider \
+			-j $(SIGNOFF_CORES) --out build/stepcheck/power_good$$divider 2>&1 | tee build/stepcheck/power_good$$divider.txt; \
 	done
 
 # The model's long records at each corner, with the parameters of a fresh model bench run.
@@ -147,6 +149,10 @@ $(FLOW_NETLIST):
 
 upset: $(FLOW_NETLIST)
 	flow/upset.sh $< build/flow/upset
+
+# the slice's sequencer through the same flow
+flow-sequencer:
+	flow/run.sh --design slice_sequencer build/flow-sequencer
 
 # Outside CI: the datasheet's plots in doc/ and its noise figure, from runs kept in build/datasheet.
 # The loop runs are the stability benches at each phase-margin row's worst point, and they also

@@ -382,6 +382,41 @@ Margin over VREF
    fast_hot    0.387, 0.378, 0.373             335            1.96        0.000
    ==========  ==============================  =============  ==========  ==============
 
+Power good
+----------
+
+The power-good cell compares VOUT, through a divider of its own, with VREF. Three units of
+100 kohm sit above the comparator's input DIV and seven units and a short trim below it, so PG
+rises at 1.2 V x 10 / 7.059 = 1.710 V. Under the trim, RH (0.288 units) is shorted by MHS while
+the comparator output CO is high, that is while VOUT is low. Once VOUT passes the threshold, CO
+falls, RH enters the divider and the release drops to 1.690 V. The hysteresis is a ratio of
+resistors, so the bias current does not set it. The comparator runs from VIN on 5 V devices,
+because its inputs at 1.2 V leave too little room under VDDL at slow_cold. A 5 V inverter on
+VDDL brings CO down to VDDL levels, and a NAND with PASS_EN and an inverter give PG, which stays
+low whenever the pass is off, whatever VOUT reads. The cell draws 3.6 to 6.8 uA over the
+sign-off corners and samples, divider included.
+
+Below about 0.6 V of VDDL every gate of the output is in weak inversion, and PG follows about
+40% of VDDL (0.20 V at 0.66 us in dc at tt, commit 6ffbfcd). No logic on VDDL works there, so
+the benches judge PG only once the line is up.
+
+Divider ratio under the node shunts
+   The first divider had 17 and 40 identical units of 17.6 kohm, for an exact 1.71 V, and
+   ``power_good`` at tt read 1.7293 V rising and 1.7047 V falling. Every bench runs with
+   ``rshunt=1e9``, and the 57 units with their inner head nodes put over a hundred 1 Gohm
+   shunts on a string that carries only 1.8 uA, which pulled DIV down by about 1%. The same
+   deck run without ``rshunt`` put DIV at 1.1896 V with VOUT at 1.695 V, the design ratio,
+   against 1.1780 V with it. The divider now has ten long units and a trim, and the shift is about 3 mV: DIV passes
+   VREF at VOUT 1.7127 V rising and 1.6930 V falling at tt.
+
+Thresholds on a ramp
+   The comparator's first stage runs on about 0.7 uA a side, and at the bench's ramp of
+   1 mV/us PG switches about 2.6 us after DIV passes VREF. The bench therefore reads each
+   threshold about 2.5 mV outward, 1.7154 and 1.6906 V at tt, and a hysteresis of 24.8 mV
+   against 19.8 mV static. Over eight samples at each sign-off corner the rising threshold is
+   1.7093 to 1.7205 V with a sigma of 2.3 to 2.6 mV, and the hysteresis 23.5 to 26.9 mV
+   (``signoff sim`` of power_good at commit 96f46e0, schematic).
+
 Shunt device returns
 --------------------
 
@@ -499,6 +534,27 @@ Whole logic settled into another state
    the mechanism is not proven, and the failure at 3 fC shows that the margin is small. Such
    an upset switches a module off, so it fails a row and cannot pass one that should fail.
 
+Flag edge that reset the count
+   With the shutdown bench's event 2 rerun and the filter's nodes saved, the module at tt tripped
+   at 45.5 us, about 30 us before blanking ends, yet the row was met, since it asked only for a
+   trip by the end. The under-shunt flag had risen at 36.2 us with the clock low, and two steps
+   later blanking and two bits of the count took new values in one 8.7 ns step while VDDL moved
+   by 5 mV. With the bench clock changed (below), the same edge set the count back from 27 to 3
+   and the module never tripped. ``chgtol=1e-15`` made both clocks trip at 81.5 us, eight cycles
+   after blanking, as the logic is written. Event 2 now runs at that tolerance (about twice the
+   CPU time, so the other events keep the default), and its input peak counts only when the
+   tripped state stayed low until 72 us. The peak of a trip after blanking is 4.83 V at tt and
+   5.34 V at fast_hot (``signoff sim`` on the schematic, before the power-good cell). The other
+   benches cannot pass on such an upset, because in them a trip fails a row.
+
+Clock edges
+   A dc run at tt spent 2200 of its 2711 time points in the 16 cycles of the clock burst, where
+   each edge of the bench clock carried ten breakpoints. With plain 1 ns edges, a breakpoint at
+   each end, the same run took 1480 points and 27% less CPU time, and VOUT, VIN, Iq, VOUT's
+   peak and PASS_EN agreed to every printed digit. startup, loadstep and undershunt at tt gave
+   the figures of the step table below within 0.05% on the new clock (``signoff sim``, schematic
+   cells, the core extracted).
+
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
    and once with a ten times tighter one (``signoff sim`` at commit e6dec20, extracted core,
@@ -597,12 +653,13 @@ MIM clearance and via pads
 Model
 -----
 
-The model takes every parameter from three block decks that the model bench runs at its
+The model takes every parameter from four block decks that the model bench runs at its
 corner (``benches/model``): the bias, the LDO and the drawn core with X held at VOFS, the shunt
-loop closed at a fixed input with the under-shunt comparator, and the whole analog part at
-12 mA with PASS_EN held high. R3 is the slope of the current into X between 3.0 and 3.8 V,
-the two sense ratios come from the replica currents, and Iq is every block current but the
-shunt device's, less R3's.
+loop closed at a fixed input with the under-shunt comparator, the power-good cell with VOUT
+ramped at 1 mV/us through both thresholds, and the whole analog part at 12 mA with PASS_EN
+held high. R3 is the slope of the current into X between 3.0 and 3.8 V, the two sense ratios
+come from the replica currents, and Iq is every block current but the shunt device's, less
+R3's. The bench fails when any parameter that the model declares has no block result.
 
 Zero-time loop in the model
    The first model run did not end. Under an overload RDY, PASS_EN and VIN toggled within one
@@ -627,6 +684,34 @@ Fault that did not move the line
    degeneration chain in the replica (``sense_chain_open``), which moves the model's shunt
    ratio from 100.4 to 173.7 at tt and puts VIN 8.1% under the line at the same point. These
    figures come from ``signoff sim`` of the dc and model benches at tt on patched copies.
+
+Slice sequencer
+---------------
+
+The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. Every flag from the
+modules passes a two-flop synchroniser, so the state machine acts on a pin two edges after the
+edge that sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
+edge after the previous one's PG, and DONE on the third edge after the last PG. A PG still low
+at the 127th edge after its enable sets FAULT two edges later, and a TRIPPED sets FAULT two
+edges after it rises. ``model/slice_tb.sv`` checks each of these counts.
+
+Bench blind to the start condition and to trips while stepping
+   The first cut of ``slice_tb`` passed a sequencer that left US out of its start condition,
+   and one that went on counting towards the next domain after a module had tripped. In the
+   model US is high only where VIN is under the 2.4 V ready level, so no module could show US
+   high with RDY high. Module 2 of the bench now reports ready at 2.2 V, as the bias can on a
+   slow line ramp (design review, DR27), and a further case browns module 0 out while the
+   sequencer counts down to domain 2. Both changed sequencers now fail (5 and 1 failed checks).
+
+Synchroniser stages in one time step
+   A first transistor run of ``build/logic/slice_sequencer.spice`` at tt, clocked at 10 MHz by
+   an ideal source with 1 ns edges and a 1 ns step limit (``method=gear``), enabled domain 0
+   on the second edge after EN instead of the third. Both stages of the EN and RDY
+   synchronisers changed on the same clock edge, because one time step spanned the edge and
+   the first stage's output. With a 0.1 ns step limit, or with CLK through a
+   sky130_fd_sc_hd__clkbuf_4 at the 1 ns limit, the release took its three edges. The slice
+   must therefore drive the sequencer's CLK through such a buffer, as weave_shunt does for
+   undershunt_filter.
 
 Open
 ----
