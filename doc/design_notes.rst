@@ -713,6 +713,25 @@ Synchroniser stages in one time step
    must therefore drive the sequencer's CLK through such a buffer, as weave_shunt does for
    undershunt_filter.
 
+Four-module slice
+-----------------
+
+The slice (``spice/weave_shunt_slice.spice``) puts four modules on one VIN and runs the
+sequencer on module 0's VDDL, behind a clock pin buffer of its own. Each module takes the line
+through its own met5 strap, modelled as the kit's res_generic_m5 of 5 squares (0.14 ohm), and the
+slice benches read each module's input current as the current of that strap.
+
+Module currents behind one VIN
+   A probe of each module's VIN pin (``.probe i(xslice.xmodule0,1)``) cannot measure it. In a
+   small deck of nested subcircuits ngspice-45 ignored such a probe with the warning "could
+   not find the instance line", because ``.probe`` reaches only instances at the top of the
+   deck, and inside the slice the modules share one VIN net. The straps give each module a
+   current that the deck can read. In ``slice_line`` at tt the four strap currents add up to
+   the line within 2e-5%, and ``slice_dc.sp`` counts the share only while they add up within
+   0.5%. The straps also show that module 0 takes about 8 uA more than the others at every
+   line current. We take this to be the supply of the sequencer and its clock buffer from
+   VDDL0, which the module does not sense.
+
 Open
 ----
 
