@@ -283,7 +283,7 @@ def prepare(folder):
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck.relative_to(ROOT)}"']
     deck = folder / "decks" / "slice_start.sp"
     deck.write_text(slice_deck(ROOT / "benches/slice_start.sp"))
-    lines += ["", "[[bench]]", 'name = "slice_timing"', f'deck = "{deck.relative_to(ROOT)}"']
+    lines += ["", "[[bench]]", 'name = "slice_timing"', f'deck = "{deck.relative_to(ROOT)}"', "minutes = 60"]
     config = folder / "datasheet.toml"
     config.write_text("\n".join(lines) + "\n")
     return config
