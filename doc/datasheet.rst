@@ -193,6 +193,86 @@ VOFS   0.10 nA at 0 and 10 mA load    9.5 to 13 pF: 3,200 um\ :sup:`2` of gate, 
 Paralleled modules share VOFS, so its source sees this load once for each module. The benches
 drive both pins through 1 kohm.
 
+Four-module slice
+-----------------
+
+The slice (``spice/weave_shunt_slice.spice``) puts four modules on one current line. VIN, VOFS
+and VREF are shared, and each module regulates a 1.8 V domain of its own, VOUT0 to VOUT3. The
+line sees four resistive inputs in parallel, VIN = 2.2 V + 25 ohm x Iline, for 16 to 64 mA.
+Each module takes the line through its own strap on metal 5 and senses only its own pass and
+shunt current, so each carries a quarter of the line whatever its domain draws. A sequencer
+(slice_sequencer, synthesised like undershunt_filter) runs on module 0's VDDL and drives the
+four module EN pins.
+
+=============  =========  ============  =============================================
+Port           Direction  Domain        Function
+=============  =========  ============  =============================================
+VIN            power in   line          the shared current-fed input
+VSS, VSSP      ground     0 V           as for one module
+VREF, VOFS     input      analog        shared by the four modules
+CLK            input      1.8 V logic   1 MHz, to the four filters and the sequencer
+EN             input      1.8 V logic   enable and reset of the slice, low until the
+                                        line carries its final current
+MODE           input      1.8 V logic   0 sequenced, 1 all domains at once
+PERSIST[5:0]   input      1.8 V logic   shared by the four filters
+VOUT0 to 3     power out  1.8 V         the four domains
+PG0 to 3       output     VDDL          each module's power good
+TRIPPED0 to 3  output     VDDL          each module's latched shutdown
+DONE           output     VDDL0         every domain has come up
+FAULT          output     VDDL0         a domain missed its PG, or a module tripped
+=============  =========  ============  =============================================
+
+Start modes
+~~~~~~~~~~~
+
+Both modes wait, after EN rises, until every RDY is high and every US low. In MODE 0 the
+sequencer then enables domain 0, and each later domain 8 clock cycles after the previous
+domain's PG. In MODE 1 it enables all four together, as the enabled start mode of the
+Electron-Ion Collider shunt-LDO does (Sedgwick et al., A Shunt-LDO for the Electron Ion
+Collider in a 110nm CMOS process, Section 3). MODE is read once, on the edge that enables the
+first domain. A PG still low 127 cycles after its own enable raises FAULT and stops the
+sequence, and the domains already up stay on. A module that trips latches itself off, and the
+sequencer raises FAULT while any TRIPPED is high but leaves the EN pins as they are. DONE rises
+once the last domain has PG and stays high until EN falls. EN low disables every domain and
+clears the sequencer at once, without a clock, and EN low at power-up is its reset.
+
+The wait for RDY and US is a guard, not a line detector. RDY rises with a fraction of a
+milliampere on the line, and US releases at about 4 mA for four modules, far below what four
+soft starts draw (Design review, DR27 and RV7). EN must therefore stay low until the line
+carries its final current, as for one module.
+
+.. figure:: datasheet_slice_start.png
+   :width: 90%
+
+   Sequenced start of the slice, 48 mA line ramped in 10 us, EN at 12 us, domain loads 8, 5,
+   2 and 0 mA, 4.7 nF on VIN and on each domain, tt (schematic cells, extracted core).
+
+In the run behind the figure (``signoff sim`` slice_start at tt, commit cf28d49, schematic
+cells with the extracted core), domain 0 is enabled at 14.5 us, 2.5 us after EN, and each
+domain's PG follows its enable by 18.5 to 18.7 us. The next enable comes 7.4 us after each
+PG, and DONE rises at 113.5 us. Every domain is within 2% at most 18.7 us after its own enable,
+and the domains already up stay within 0.60% while a later one starts. With MODE 1 the four
+domains come up together.
+
+Domain load
+~~~~~~~~~~~
+
+Because each module carries a quarter of the line, a domain can draw only what its module's
+share leaves after the module's quiescent current and the under-shunt trip current. In the
+worst mismatch sample that is about 0.92 x Iline/4 - 1.4 mA (Design review, RV5):
+
+==============  ======================
+Line current    Largest domain load
+==============  ======================
+16 mA           2.3 mA
+32 mA           6.0 mA
+48 mA           9.6 mA
+50 mA and up    10 mA
+==============  ======================
+
+A domain that draws more starves its own shunt, and its module trips once US has persisted
+past blanking, whatever the other domains draw.
+
 Results
 -------
 
@@ -428,6 +508,43 @@ flow bench.
      - -1.4243 %
      - tt iin=0.016; extracted core
 
+Power good, sequencer and slice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows of the power-good cell and the sequencer below come from a ``signoff run`` of
+``signoff/weave_shunt.toml`` at commit b056597 in a clean clone (before the slice's benches
+were added), in which every other row but pm_ldo_below_crossover was met. In that run the
+power-good cell raised iq to 727.0 uA, and shutdown_vin, which now counts only a trip after
+blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` of
+slice_start, slice_share and slice_line at commit cf28d49, at tt only. The power-good cell and
+the slice run on schematic cells with the extracted core.
+
+=======================  =====================================  ============  ==================
+Row                      What is judged                         Limit         Worst
+=======================  =====================================  ============  ==================
+pg_rise                  rising threshold, eight samples a      1.69 to       1.7205 V,
+                         corner                                 1.73 V        fast_hot
+pg_rise_in_band          rising threshold under the output's    at most       1.7205 V
+                         lower limit                            1.764 V
+pg_hysteresis            rising less falling threshold          10 to 40 mV   26.87 mV (least
+                                                                              23.51 mV)
+pg_off                   PG with PASS_EN low, VOUT at 1.8 V     within 0.1 V  0.2 mV
+slice_logic_bench        sequencer testbench failures           0             0
+slice_logic_reset        unknown outputs after reset            0             0
+slice_flow_route         routing violations of the sequencer    0             0
+slice_flow_setup         setup slack, both corners, 5% derate   at least 0    88.42 ns
+slice_flow_hold          hold slack, both corners, 5% derate    at least 0    0.205 ns
+slice_start_settle       each domain within 2% after its        at most       18.70 us at tt
+                         enable, MODE 0, 48 mA                  50 us
+slice_start_held         domains already up while a later one   at most 2%    0.60% at tt
+                         starts
+slice_start_vin          input peak                             at most       3.363 V at tt
+                                                                5.5 V
+slice_share              each module's input current against    within 8%     4.06% (tt, -40 C,
+                         a quarter of 48 mA                                   sample 1)
+slice_line               VIN against 2.2 V + 25 ohm x Iline     within 5%     -1.403% at 64 mA
+=======================  =====================================  ============  ==================
+
 How the plots were made
 ~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -642,6 +759,11 @@ VIN at 12 mA, model (V)         3.3471    3.1394     3.5811
 VIN at 12 mA, transistors (V)   3.3476    3.1386     3.5829
 ==============================  ========  =========  ========
 
+The model's PG follows two more parameters, VPG_RISE_V and VPG_FALL_V, which the model bench
+takes from a ramp of the power-good cell alone (``benches/model/power_good.sp``). In the model
+bench of commit 4b9c8c7 (``signoff sim`` model, schematic) they are 1.7171 and 1.6904 V at tt,
+and the rising threshold is 1.7155 V at slow_cold and 1.7191 V at fast_hot.
+
 The model's records, the I-V line from 0 to 20 mA and PERSIST from 1 to 63 against the time
 to trip, are in the document Model records. Every PERSIST setting trips after PERSIST + 3
 clock cycles at each corner.
@@ -655,7 +777,12 @@ keeps the three copies of the tripped state as sky130_fd_sc_hd__dfbbp_1 cells, a
 run forces each copy's output for one cycle, untripped and tripped, with PASS_EN and TRIPPED
 unchanged. The figures are in the specification table (rows flow_route, flow_setup and
 flow_hold), and the logic's testbench and reset test around the model are the rows
-logic_bench and logic_reset.
+logic_bench and logic_reset. slice_sequencer goes through the same flow and corners (rows
+slice_flow_route, slice_flow_setup and slice_flow_hold) and maps to 54 flip-flops, 2228
+transistors in the slice's simulations. Its testbench runs it around four models in both
+modes, with a domain that never reaches PG, EN falling mid-sequence, the clock stopped and a
+module that trips after the sequence (row slice_logic_bench), and its reset test fails on any
+unknown output after EN low (row slice_logic_reset).
 
 Layout of the core
 ~~~~~~~~~~~~~~~~~~
@@ -682,8 +809,11 @@ Runs not made
   The datasheet target runs ``tools/run_deck.py`` at its default corner, tt, although it can
   take any sign-off corner. The rows' worst values over the corners stand in the
   specification table.
-- The parallel slice. The four-module slice with sequenced start-up is not built, and only
-  the two-module share bench exists.
+- The slice on a 1 ms line ramp, since EN must stay low until the line carries its final
+  current. The slice's start at 16 mA anywhere but slow_cold, in MODE 1 anywhere but tt, its
+  share anywhere but tt and slow_cold at -40 C, and its input line anywhere but tt. A
+  sequence that ends in FAULT is run only in the logic testbench around the model, not on the
+  transistors.
 - Crossed corners. They are a make target outside CI (``make crossings``), recorded in the
   document Crossed corners, and they are not plotted here.
 - The model's records at more than the three sign-off corners, or with mismatch. The model

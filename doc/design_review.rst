@@ -275,9 +275,8 @@ Review of the signed-off regulator
 The regulator at commit 4cacbc2, which met every row at the three sign-off corners, was
 reviewed from its netlists, the waveforms of its crossed-corner failures, every bench against
 its row, the drawn core and the documents. A review of the plan that answers it added RV5 to
-RV11. RV5, RV6, RV8 and RV9 concern the four-module slice alone, which is not built, so their rows
-name the runs planned for it.
-The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
+RV11. RV5 to RV9 concern the four-module slice, which is built with its power-good cell and
+sequencer. The fixes of DR19 to DR27, RV5 to RV10 are built. DR22 is missed and stands in
 ``signoff/pending``, and DR28 and RV11 wait for the drawn power stages.
 
 .. list-table::
@@ -376,7 +375,8 @@ The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
      - moderate
      - EN stays low until the line carries its final current, and the slice waits for RDY
        high and US low on every module as a guard only (RV7).
-     - ``bias`` prints vin_at_rdy. The datasheet states the rule for EN.
+     - ``bias`` prints vin_at_rdy. The datasheet states the rule for EN, and slice_start
+       raises EN after the line ramp. The 1 ms ramp of the slice is not run (RV9).
    * - DR28
      - The sense mirror's dummies are separate devices in their own guard rings, the 1:1
        copies M11 and M13 sit 16.6 um apart, the matched nets run on trunks in order of first
@@ -408,16 +408,18 @@ The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
      - serious
      - The plan states each domain's limit (about 0.92 x Iline/4 - 1.4 mA), the share bench
        uses loads 8, 5, 2 and 0 mA at 48 mA, and the 16 mA start runs 2 mA on each domain.
-     - Not built. Planned with the slice: slice_share at tt and slow_cold, slice_start at 48
-       and 16 mA.
+     - ``slice_share`` (row slice_share, five samples at tt and at slow_cold, -40 C);
+       ``slice_start`` at 48 mA at every corner and at 16 mA at slow_cold. The datasheet gives
+       the domain limit against the line current.
    * - RV6
      - Shutdown or trip: the shutdown switch holds FB at 1.6 V, so a power-good tap on the LDO
        divider reads high while VOUT is 0 V, and passes VREF at about 1.2 V during the soft
        start.
      - serious
      - Power good reads VOUT through a divider of its own and is gated with PASS_EN.
-     - Not built. Planned with the slice: the power-good block bench and slice_start's order
-       check.
+     - ``power_good`` (rows pg_rise, pg_rise_in_band, pg_hysteresis, pg_off at every corner
+       with eight samples) and the planted fault pg_hysteresis_inverted; slice_start's order
+       rows.
    * - RV7
      - A 1 ms line ramp with EN tied high: US releases with about 4 mA on a 48 mA slice line,
        the domains are enabled long before the line can carry their soft starts, VIN
@@ -425,24 +427,24 @@ The fixes of DR19 to DR27 and RV10 are built. DR22 is missed and stands in
      - serious
      - EN stays low until the line carries its final current, for one module as for the
        slice. The wait for RDY and US is a guard, not a line detector.
-     - The datasheet's operating conditions. Planned with the slice: slice_start with EN
-       raised after the line ramp.
+     - The datasheet's operating conditions and slice section; slice_start in both modes
+       with EN raised after the line ramp.
    * - RV8
      - A 10 us ramp to 48 mA with EN tied high: the sequencer's flip-flops wake in arbitrary
        states before RDY, and an enable that wakes high sets a module's tripped bit.
      - serious
      - EN low at power-up is the sequencer's asynchronous reset. After a trip or brown-out it
        leaves the EN pins as they are and raises FAULT.
-     - Not built. Planned with the slice: the sequencer's reset test in Icarus and the logic
-       bench's trip case.
+     - ``slice_logic`` (rows slice_logic_bench and slice_logic_reset): the sequencer's
+       testbench around four models, with its trip case, and its reset test in Icarus.
    * - RV9
      - At 1.57 CPU-s per module and us a 250 us four-module start costs about 31 CPU-minutes,
        and the planned slice runs would take CI to about 50 minutes on 8 cores.
      - serious
      - Start runs end 10 us after DONE, share runs hold the clock low after the burst, no 1 ms
        ramp in CI, and fewer corners and samples for the slice.
-     - Not built. Planned with the slice: the CPU time of each slice bench, recorded with
-       the slice.
+     - The CPU time of each slice bench, recorded in the design notes (Four-module slice).
+       The slice's benches and CI both exceed this budget (design notes, CI time).
    * - RV10
      - EN low, a trip or a brown-out: the soft start returns to its start state whenever
        PASS_EN is low, so a start sink switched by the soft start alone would be on in

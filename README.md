@@ -126,6 +126,15 @@ model's parameters, is `doc/datasheet.rst`.
 | PERSIST[5:0] | in | under-shunt persistence in clock cycles (PERSIST5 to PERSIST0 in SPICE) |
 | US | out | raw under-shunt flag, VDDL levels |
 | TRIPPED | out | latched shutdown, VDDL levels |
+| PG | out | power good, VDDL levels: VOUT above 1.71 V rising, held down to about 1.69 V, low while the pass is off |
+| RDY | out | bias ready, VDDL levels |
+| VDDL | out | the module's logic supply, 1.3 to 1.8 V, for the slice's sequencer |
+
+The four-module slice, `weave_shunt_slice` in `spice/weave_shunt_slice.spice`, shares VIN, VSS,
+VSSP, VREF, VOFS, CLK, EN, PERSIST[5:0] and a MODE pin, and brings out VOUT0 to VOUT3, PG0 to
+PG3, TRIPPED0 to TRIPPED3, DONE and FAULT. Its sequencer enables the domains in order (MODE 0)
+or together (MODE 1); the datasheet's section Four-module slice gives the sequence and each
+domain's largest load against the line current.
 
 ## Building and running
 
