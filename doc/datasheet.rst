@@ -251,8 +251,10 @@ In the run behind the figure (``signoff sim`` slice_start at tt, commit cf28d49,
 cells with the extracted core), domain 0 is enabled at 14.5 us, 2.5 us after EN, and each
 domain's PG follows its enable by 18.5 to 18.7 us. The next enable comes 7.4 us after each
 PG, and DONE rises at 113.5 us. Every domain is within 2% at most 18.7 us after its own enable,
-and the domains already up stay within 0.60% while a later one starts. With MODE 1 the four
-domains come up together.
+and the domains already up stay within 0.60% while a later one starts. DONE rises at 93.5 us
+at slow_cold and 138.5 us at fast_hot, and at 89.5 us with 16 mA at slow_cold, so the whole
+sequence stays well under 250 us. With MODE 1 the four domains come up together and DONE
+rises at 35.5 us at tt.
 
 Domain load
 ~~~~~~~~~~~
@@ -515,9 +517,11 @@ The rows of the power-good cell and the sequencer below come from a ``signoff ru
 ``signoff/weave_shunt.toml`` at commit b056597 in a clean clone (before the slice's benches
 were added), in which every other row but pm_ldo_below_crossover was met. In that run the
 power-good cell raised iq to 727.0 uA, and shutdown_vin, which now counts only a trip after
-blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` of
-slice_start, slice_share and slice_line at commit cf28d49, at tt only. The power-good cell and
-the slice run on schematic cells with the extracted core.
+blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` runs of
+slice_start (commits faa9122 and cf28d49, 48 mA at the three corners, 16 mA at slow_cold and
+MODE 1 at tt), slice_share (cf28d49, five samples at tt, -40 C; the five at slow_cold were not
+run) and slice_line (33ad187, which still had the bench clock's graded edges). The power-good
+cell and the slice run on schematic cells with the extracted core.
 
 =======================  =====================================  ============  ==================
 Row                      What is judged                         Limit         Worst
@@ -534,14 +538,18 @@ slice_logic_reset        unknown outputs after reset            0             0
 slice_flow_route         routing violations of the sequencer    0             0
 slice_flow_setup         setup slack, both corners, 5% derate   at least 0    88.42 ns
 slice_flow_hold          hold slack, both corners, 5% derate    at least 0    0.205 ns
-slice_start_settle       each domain within 2% after its        at most       18.70 us at tt
-                         enable, MODE 0, 48 mA                  50 us
-slice_start_held         domains already up while a later one   at most 2%    0.60% at tt
+slice_start_settle       each domain within 2% after its        at most       26.00 us,
+                         enable, MODE 0, 48 mA                  50 us         fast_hot
+slice_start_held         domains already up while a later one   at most 2%    0.623%, slow_cold
                          starts
-slice_start_vin          input peak                             at most       3.363 V at tt
+slice_start_vin          input peak                             at most       3.596 V, fast_hot
                                                                 5.5 V
-slice_share              each module's input current against    within 8%     4.06% (tt, -40 C,
-                         a quarter of 48 mA                                   sample 1)
+slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12.96 us,
+                         on each domain                         50 us         slow_cold
+slice_start_together     every domain at the end, MODE 1        within 2%     0.665%, tt, none
+                                                                              tripped
+slice_share              each module's input current against    within 8%     4.065% (tt, -40 C,
+                         a quarter of 48 mA                                   1.99 to 4.07%)
 slice_line               VIN against 2.2 V + 25 ohm x Iline     within 5%     -1.403% at 64 mA
 =======================  =====================================  ============  ==================
 

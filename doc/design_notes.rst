@@ -732,8 +732,44 @@ Module currents behind one VIN
    line current. We take this to be the supply of the sequencer and its clock buffer from
    VDDL0, which the module does not sense.
 
+Slice run time
+   The slice's runs took, in CPU seconds from ngspice's own count, on a machine with 8 to 12
+   runs on its 8 cores for most of the time (``signoff sim``, commits faa9122 and cf28d49):
+
+   ==================================  ==========  ==============
+   Run                                 CPU (s)     Simulated
+   ==================================  ==========  ==============
+   slice_start, 48 mA, tt              1765        123.5 us
+   slice_start, 48 mA, slow_cold       1872        103.5 us
+   slice_start, 48 mA, fast_hot        3222        148.5 us
+   slice_start, 16 mA, slow_cold       2255        99.5 us
+   slice_start, MODE 1, tt             731         45.5 us
+   slice_share, tt, five samples       544 to 830  40 us each
+   slice_line, three runs              582 each    40 us each
+   ==================================  ==========  ==============
+
+   That is about 250 CPU-minutes with slice_share at slow_cold not run, and about 305 with it,
+   against the 150 that the plan allows. One slice_line run with about three runs on the
+   machine took 280 s against 582 s loaded, which puts the whole set near 150 to 160
+   CPU-minutes on a quiet machine. The four modules' logic and the sequencer are about 5,100 of
+   the slice's 6,200 transistors, and every one of them is evaluated at every time point,
+   clocked or not.
+
 Open
 ----
+
+CI time
+   A whole CI run is over the 45 minutes that it should take on 8 cores. ``signoff run`` of
+   ``signoff/weave_shunt.toml`` at commit b056597, before the slice's benches, took 70 minutes
+   in a clean clone at ``-j 5`` with three slice runs beside it (321 CPU-minutes). The CPU time
+   of one run grows with the number of runs beside it: a dc run at tt takes 34 s alone, 58 s
+   with eight runs on the machine and 99 s with twelve, so eight parallel runs give the work of
+   about five. The slice's benches then add about 150 quiet CPU-minutes. The bench clock with
+   plain edges (see Clock edges) took about a quarter off every clocked run, and the runs that
+   remain are the locked rows' own (92 dc runs, 48 loop runs with an operating point for each
+   of their eight AC analyses, 20 share runs at a 20 ns step) and the 18 stress runs, which
+   repeat signoff's start-up, load-step and shutdown runs with every node saved. Nothing here
+   has been changed to meet the CI time yet.
 
 LDO margin at 10 mA load
    With the ten-finger pass replica the LDO's margin at 10 mA load fell from 50.05 deg (first
