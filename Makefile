@@ -16,6 +16,9 @@ CORE_SCHEMATIC := build/core/shunt_core.spice
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF_CORES ?= 8
+# A run of the four-module slice holds about 3.4 GB, so the regulator's configuration runs at
+# most five at once to stay inside 24 GB.
+SIGNOFF_MODELS_JOBS ?= 5
 STRESS_CORNERS := tt slow_cold fast_hot
 STRESS_RUNS := startup_0 startup_10m loadstep shutdown_en shutdown_trip shutdown_persist
 STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=build/stress/%.$(corner).raw))
@@ -99,9 +102,9 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) -j6 stress
 	rm -f $(STRESS)
-	status=0; for config in signoff/shunt_core.toml signoff/weave_shunt.toml; do \
-		signoff run $$config -j $(SIGNOFF_CORES) || status=1; \
-	done; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; signoff run signoff/shunt_core.toml -j $(SIGNOFF_CORES) || status=1; \
+	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_MODELS_JOBS) || status=1; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Outside CI: the short benches at the crossed corners, and each transient bench at tt with its
 # step limit and with a ten times tighter one. Both keep their logs and tables in build/.

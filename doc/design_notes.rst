@@ -771,6 +771,14 @@ CI time
    repeat signoff's start-up, load-step and shutdown runs with every node saved. Nothing here
    has been changed to meet the CI time yet.
 
+Memory of a slice run
+   A run of the slice holds about 3.4 GB from its first microsecond on, against 573 MB for one
+   module (a 3 us copy of the slice_start deck at tt, and the dc runs beside it), so the memory
+   grows with the number of devices and not with the waveforms, about 0.5 MB for each of the
+   slice's 6,200 transistors. Eight slice runs at once would need about 27 GB on a machine of
+   24 GB, so ``make test`` runs the regulator's configuration with at most five runs at once
+   (``SIGNOFF_MODELS_JOBS``), which lengthens the CI run further.
+
 LDO margin at 10 mA load
    With the ten-finger pass replica the LDO's margin at 10 mA load fell from 50.05 deg (first
    cut) to 40.8 deg in ``stab_ldo`` at fast_hot, 16 mA, before the shunt cell's new returns and
