@@ -247,8 +247,9 @@ carries its final current, as for one module.
    Sequenced start of the slice, 48 mA line ramped in 10 us, EN at 12 us, domain loads 8, 5,
    2 and 0 mA, 4.7 nF on VIN and on each domain, tt (schematic cells, extracted core).
 
-In the run behind the figure (``signoff sim`` slice_start at tt, commit cf28d49, schematic
-cells with the extracted core), domain 0 is enabled at 14.5 us, 2.5 us after EN, and each
+In the run behind the figure (the slice_start run of ``make datasheet`` at tt, commit 1cf9b52,
+schematic cells with the extracted core, drawn by ``tools/datasheet_plots.py`` without rerunning
+the other plots), domain 0 is enabled at 14.5 us, 2.5 us after EN, and each
 domain's PG follows its enable by 18.5 to 18.7 us. The next enable comes 7.4 us after each
 PG, and DONE rises at 113.5 us. Every domain is within 2% at most 18.7 us after its own enable,
 and the domains already up stay within 0.60% while a later one starts. DONE rises at 93.5 us
@@ -557,7 +558,8 @@ How the plots were made
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Every plot below was drawn by ``make datasheet`` at commit e6dec20, and each names its run in
-its caption line. ``make datasheet`` runs the simulations with at most two at a time, one
+its caption line. The slice's timing diagram in Four-module slice was drawn by the same script
+from the slice run of ``make datasheet`` at commit 1cf9b52, with the other runs not repeated. ``make datasheet`` runs the simulations with at most two at a time, one
 thread each, and then ``tools/datasheet_plots.py``. It ran beside other jobs and was not timed.
 
 The runs marked signoff sim use the configuration ``build/datasheet/datasheet.toml``, which

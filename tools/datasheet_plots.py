@@ -443,7 +443,7 @@ def plot_slice_start(raw, path, source):
     upper.legend(fontsize=7, loc="lower right", ncol=5)
     scale = vddl[-1]
     for domain in range(4):
-        base = 2 * (3 - domain) + 1.2
+        base = 2 * (3 - domain) + 2.2
         lower.plot(microseconds, base + 0.8 * enables[domain] / scale, color=colours[domain], linewidth=1.2)
         lower.plot(microseconds, base - 1 + 0.8 * goods[domain] / scale, color=colours[domain], linewidth=1.2, linestyle="--")
         lower.text(microseconds[-1], base + 0.4, f" EN{domain}", fontsize=6.5, va="center")
