@@ -520,8 +520,8 @@ were added), in which every other row but pm_ldo_below_crossover was met. In tha
 power-good cell raised iq to 727.0 uA, and shutdown_vin, which now counts only a trip after
 blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` runs of
 slice_start (commits faa9122 and cf28d49, 48 mA at the three corners, 16 mA at slow_cold and
-MODE 1 at tt), slice_share (cf28d49, five samples at tt, -40 C; the five at slow_cold were not
-run) and slice_line (33ad187, which still had the bench clock's graded edges). The power-good
+MODE 1 at tt), slice_share (five samples at tt, -40 C, at cf28d49, and five at slow_cold,
+-40 C, at 1cf9b52) and slice_line (33ad187, which still had the bench clock's graded edges). The power-good
 cell and the slice run on schematic cells with the extracted core.
 
 =======================  =====================================  ============  ==================
@@ -549,8 +549,9 @@ slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12
                          on each domain                         50 us         slow_cold
 slice_start_together     every domain at the end, MODE 1        within 2%     0.665%, tt, none
                                                                               tripped
-slice_share              each module's input current against    within 8%     4.065% (tt, -40 C,
-                         a quarter of 48 mA                                   1.99 to 4.07%)
+slice_share              each module's input current against    within 8%     4.698% (slow_cold,
+                         a quarter of 48 mA, ten samples                      sample 1; 1.99 to
+                                                                              4.70%)
 slice_line               VIN against 2.2 V + 25 ohm x Iline     within 5%     -1.403% at 64 mA
 =======================  =====================================  ============  ==================
 

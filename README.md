@@ -105,12 +105,12 @@ ran beside it, and it has not been timed alone.
 Since that run the module has gained a power-good cell with PG, RDY and VDDL as ports, the
 bench clock has plain 1 ns edges, shutdown event 2 counts only a trip after blanking, and the
 four-module slice with its sequencer is built. Their rows, with the runs that made each figure,
-are in the datasheet's section Power good, sequencer and slice: every one of them is met where
-it was run, slice_share at slow_cold has not been run, and a whole CI run takes more than the
-45 minutes it should (design notes, CI time).
+are in the datasheet's section Power good, sequencer and slice. Every one of them is met, in
+``signoff sim`` and ``signoff run`` runs named there rather than in one CI run, and a whole CI
+run takes more than the 45 minutes it should (design notes, CI time).
 
-`signoff/pending` also lists what is not finished (the slice's remaining runs and proofs, the
-drawn power stages, the CI time) and one crossed corner, fs at 16 mA with no load, where VOUT is 3 mV inside its limit
+`signoff/pending` also lists what is not finished (the step proof of the slice's benches, the
+drawn power stages, the CI time and the slice's CPU time) and one crossed corner, fs at 16 mA with no load, where VOUT is 3 mV inside its limit
 and the OTA output sits 91 mV under VIN against a 110 mV budget. The crossed corners are in
 `doc/crossings.rst`, the design notes in `doc/design_notes.rst` and the review table in
 `doc/design_review.rst`.
