@@ -745,11 +745,12 @@ Slice run time
    slice_start, 16 mA, slow_cold       2255        99.5 us
    slice_start, MODE 1, tt             731         45.5 us
    slice_share, tt, five samples       544 to 830  40 us each
+   slice_share, slow_cold, five        716 to 728  40 us each
    slice_line, three runs              582 each    40 us each
    ==================================  ==========  ==============
 
-   That is about 250 CPU-minutes with slice_share at slow_cold not run, and about 305 with it,
-   against the 150 that the plan allows. One slice_line run with about three runs on the
+   The slow_cold share runs are from commit 1cf9b52 with six runs on the machine. That is about
+   310 CPU-minutes in all, against the 150 that the plan allows. One slice_line run with about three runs on the
    machine took 280 s against 582 s loaded, which puts the whole set near 150 to 160
    CPU-minutes on a quiet machine. The four modules' logic and the sequencer are about 5,100 of
    the slice's 6,200 transistors, and every one of them is evaluated at every time point,
