@@ -82,8 +82,9 @@ PERSIST[5:0]  input      1.8 V logic   under-shunt persistence in clock cycles,
                                        PERSIST5 to PERSIST0 in SPICE
 US            output     VDDL          raw under-shunt flag
 TRIPPED       output     VDDL          latched shutdown
-PG            output     VDDL          power good: VOUT above 1.71 V rising, held
-                                       down to about 1.69 V, low while the pass is off
+PG            output     VDDL          power good: asserted as VOUT rises through
+                                       1.71 V, released under about 1.69 V, low
+                                       while the pass is off
 RDY           output     VDDL          bias ready
 VDDL          output     1.3 to 1.8 V  the macro's logic supply, brought out for the
                                        slice's sequencer
@@ -521,8 +522,8 @@ power-good cell raised iq to 727.0 uA, and shutdown_vin, which now counts only a
 blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` runs of
 slice_start (commits faa9122 and cf28d49, 48 mA at the three corners, 16 mA at slow_cold and
 MODE 1 at tt), slice_share (five samples at tt, -40 C, at cf28d49, and five at slow_cold,
--40 C, at 1cf9b52) and slice_line (33ad187, which still had the bench clock's graded edges). The power-good
-cell and the slice run on schematic cells with the extracted core.
+-40 C, at 1cf9b52) and slice_line (33ad187, which still had the bench clock's graded edges).
+The power-good cell and the slice run on schematic cells with the extracted core.
 
 =======================  =====================================  ============  ==================
 Row                      What is judged                         Limit         Worst
@@ -547,8 +548,8 @@ slice_start_vin          input peak                             at most       3.
                                                                 5.5 V
 slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12.96 us,
                          on each domain                         50 us         slow_cold
-slice_start_together     every domain at the end, MODE 1        within 2%     0.665%, tt, none
-                                                                              tripped
+slice_start_together_*   every domain at the end, MODE 1, and   within 2%,    0.665%, tt, none
+                         no module tripped                      none          tripped
 slice_share              each module's input current against    within 8%     4.698% (slow_cold,
                          a quarter of 48 mA, ten samples                      sample 1; 1.99 to
                                                                               4.70%)

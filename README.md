@@ -133,7 +133,7 @@ model's parameters, is `doc/datasheet.rst`.
 | PERSIST[5:0] | in | under-shunt persistence in clock cycles (PERSIST5 to PERSIST0 in SPICE) |
 | US | out | raw under-shunt flag, VDDL levels |
 | TRIPPED | out | latched shutdown, VDDL levels |
-| PG | out | power good, VDDL levels: VOUT above 1.71 V rising, held down to about 1.69 V, low while the pass is off |
+| PG | out | power good, VDDL levels: asserted as VOUT rises through 1.71 V, released under about 1.69 V, low while the pass is off |
 | RDY | out | bias ready, VDDL levels |
 | VDDL | out | the module's logic supply, 1.3 to 1.8 V, for the slice's sequencer |
 
