@@ -548,8 +548,9 @@ slice_start_vin          input peak                             at most       3.
                                                                 5.5 V
 slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12.96 us,
                          on each domain                         50 us         slow_cold
-slice_start_together_*   every domain at the end, MODE 1, and   within 2%,    0.665%, tt, none
-                         no module tripped                      none          tripped
+slice_start_together     every domain at the end, MODE 1, and   within 2%,    0.665%, tt, none
+                         no module tripped (the rows ending     none          tripped
+                         in vout and tripped)
 slice_share              each module's input current against    within 8%     4.698% (slow_cold,
                          a quarter of 48 mA, ten samples                      sample 1; 1.99 to
                                                                               4.70%)
