@@ -750,7 +750,9 @@ Slice run time
    ==================================  ==========  ==============
 
    The slow_cold share runs are from commit 1cf9b52 with six runs on the machine. That is about
-   310 CPU-minutes in all, against the 150 that the plan allows. One slice_line run with about three runs on the
+   310 CPU-minutes in all, against the 150 that the plan allows. At commit 1cf9b52 with only
+   four runs on the machine, slice_line took 416 to 437 s a run and slice_start in MODE 1 at tt
+   708 s, with the same figures, which puts the whole set near 200 CPU-minutes. One slice_line run with about three runs on the
    machine took 280 s against 582 s loaded, which puts the whole set near 150 to 160
    CPU-minutes on a quiet machine. The four modules' logic and the sequencer are about 5,100 of
    the slice's 6,200 transistors, and every one of them is evaluated at every time point,
