@@ -752,11 +752,9 @@ Slice run time
    The slow_cold share runs are from commit 1cf9b52 with six runs on the machine. That is about
    310 CPU-minutes in all, against the 150 that the plan allows. At commit 1cf9b52 with only
    four runs on the machine, slice_line took 416 to 437 s a run and slice_start in MODE 1 at tt
-   708 s, with the same figures, which puts the whole set near 200 CPU-minutes. One slice_line run with about three runs on the
-   machine took 280 s against 582 s loaded, which puts the whole set near 150 to 160
-   CPU-minutes on a quiet machine. The four modules' logic and the sequencer are about 5,100 of
-   the slice's 6,200 transistors, and every one of them is evaluated at every time point,
-   clocked or not.
+   708 s, with the same figures, which puts the whole set near 200 CPU-minutes. The four
+   modules' logic and the sequencer are about 5,100 of the slice's 6,200 transistors, and
+   every one of them is evaluated at every time point, clocked or not.
 
 Open
 ----
@@ -767,7 +765,7 @@ CI time
    in a clean clone at ``-j 5`` with three slice runs beside it (321 CPU-minutes). The CPU time
    of one run grows with the number of runs beside it: a dc run at tt takes 34 s alone, 58 s
    with eight runs on the machine and 99 s with twelve, so eight parallel runs give the work of
-   about five. The slice's benches then add about 150 quiet CPU-minutes. The bench clock with
+   about five. The slice's benches then add about 200 CPU-minutes with four runs on the machine. The bench clock with
    plain edges (see Clock edges) took about a quarter off every clocked run, and the runs that
    remain are the locked rows' own (92 dc runs, 48 loop runs with an operating point for each
    of their eight AC analyses, 20 share runs at a 20 ns step) and the 18 stress runs, which
