@@ -240,6 +240,11 @@ LOOP_BENCHES = {"loop_shunt": "stab_shunt", "loop_ldo": "stab_ldo"}
 LOOP_SOURCE = re.compile(r"(?m)^(\s*)source benches/loopgain\.ngs\s*$")
 
 
+def absolute_includes(text, folder):
+    """A deck's relative .include lines made absolute from its own folder, so it runs from anywhere."""
+    return re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(folder / match[2]).resolve()}", text)
+
+
 def loop_deck(path):
     """A stability bench that also writes each case's loop gain, lg_t, to a raw file of its own."""
     path = pathlib.Path(path)
@@ -248,7 +253,7 @@ def loop_deck(path):
     if len(found) != 1:
         raise DataError(f"{path}: {len(found)} lines source benches/loopgain.ngs, where one is due")
     text = LOOP_SOURCE.sub(lambda match: f"{match[0]}\n{match[1]}write lg_cout{{$output}}_cin{{$input}}.raw lg_t", text)
-    return re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
+    return absolute_includes(text, path.parent)
 
 
 SLICE_QUIT = re.compile(r"(?m)^(\s*)quit\s*$")
@@ -258,10 +263,11 @@ def slice_deck(path):
     """The slice start bench, writing its saved waveforms to slice_start.raw before it quits."""
     path = pathlib.Path(path)
     text = path.read_text()
-    if len(SLICE_QUIT.findall(text)) != 1:
-        raise DataError(f"{path}: {len(SLICE_QUIT.findall(text))} quit lines, where one is due")
+    found = len(SLICE_QUIT.findall(text))
+    if found != 1:
+        raise DataError(f"{path}: {found} quit lines, where one is due")
     text = SLICE_QUIT.sub(lambda match: f"{match[1]}write slice_start.raw\n{match[0]}", text)
-    return re.sub(r"(?im)^(\.include\s+)(?!/)(\S+)", lambda match: f"{match[1]}{(path.parent / match[2]).resolve()}", text)
+    return absolute_includes(text, path.parent)
 
 
 def prepare(folder):
