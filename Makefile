@@ -21,7 +21,10 @@ SIGNOFF_CORES ?= 8
 SIGNOFF_MODELS_JOBS ?= 5
 STRESS_CORNERS := tt slow_cold fast_hot
 STRESS_RUNS := startup_0 startup_10m loadstep shutdown_en shutdown_trip shutdown_persist
-STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=build/stress/%.$(corner).raw))
+# The stress runs write their raw files here; make test points it at a folder outside the tree.
+STRESS_DIR ?= build/stress
+STRESS_JOBS ?= 3
+STRESS := $(foreach corner,$(STRESS_CORNERS),$(STRESS_RUNS:%=$(STRESS_DIR)/%.$(corner).raw))
 
 .PHONY: all netlists models logic logic-bench layout layout-png main test stress crossings stepcheck model-records flow upset flow-sequencer datasheet clean
 all: netlists models logic benches/clock_burst.spice layout
@@ -79,31 +82,35 @@ logic-bench:
 stress: $(STRESS)
 	$(PYTHON) tools/device_stress.py $^ --limit 5.5 --pending signoff/pending --skip '\.xlogic\.|\.xclkbuf\.'
 
-build/stress/startup_0.%.raw: benches/startup.sp benches/common.spice all
+$(STRESS_DIR)/startup_0.%.raw: benches/startup.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param iload=0
-build/stress/startup_10m.%.raw: benches/startup.sp benches/common.spice all
+$(STRESS_DIR)/startup_10m.%.raw: benches/startup.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param iload=0.01
-build/stress/loadstep.%.raw: benches/loadstep.sp benches/common.spice all
+$(STRESS_DIR)/loadstep.%.raw: benches/loadstep.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $*
-build/stress/shutdown_en.%.raw: benches/shutdown.sp benches/common.spice all
+$(STRESS_DIR)/shutdown_en.%.raw: benches/shutdown.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=0
-build/stress/shutdown_trip.%.raw: benches/shutdown.sp benches/common.spice all
+$(STRESS_DIR)/shutdown_trip.%.raw: benches/shutdown.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=1
-build/stress/shutdown_persist.%.raw: benches/shutdown.sp benches/common.spice all
+$(STRESS_DIR)/shutdown_persist.%.raw: benches/shutdown.sp benches/common.spice all
 	$(PYTHON) tools/run_deck.py $< --raw $@ --corner $* --param event=2
 
 # the typical-corner power-up and start-up, nominal devices
 main: all
 	signoff sim signoff/weave_shunt.toml dc startup --corner tt --samples 0 -j $(SIGNOFF_CORES)
 
-# The stress runs' raw files (about 4.8 GB over the three corners) go once checked, since signoff
-# copies build/ into every planted fault's copy.
+# The stress runs go beside the two signoff runs, on the three cores that the regulator's five
+# leave, and print their log once both are done. Their raw files (about 4.8 GB over the three
+# corners) are written outside the tree, since signoff copies build/ into every planted fault's
+# copy, and go once checked.
 test: all
 	$(PYTHON) -m pytest -q tests
-	$(MAKE) -j6 stress
-	rm -f $(STRESS)
-	status=0; signoff run signoff/shunt_core.toml -j $(SIGNOFF_CORES) || status=1; \
+	status=0; stress_dir=$$(mktemp -d); \
+	$(MAKE) -j$(STRESS_JOBS) stress STRESS_DIR=$$stress_dir >build/stress.log 2>&1 & stress_pid=$$!; \
+	signoff run signoff/shunt_core.toml -j $(SIGNOFF_MODELS_JOBS) || status=1; \
 	signoff run signoff/weave_shunt.toml -j $(SIGNOFF_MODELS_JOBS) || status=1; \
+	wait $$stress_pid || status=1; \
+	echo "make stress:"; cat build/stress.log; rm -rf $$stress_dir; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # Outside CI: the short benches at the crossed corners, and each transient bench at tt with its
