@@ -28,17 +28,22 @@ xslice vin vss vssp vref vofs clk en mode p5 p4 p3 p2 p1 p0 vout0 vout1 vout2 vo
 .save v(vin) v(vout0) v(vout1) v(vout2) v(vout3) v(pg0) v(pg1) v(pg2) v(pg3)
 .save v(tripped0) v(tripped1) v(tripped2) v(tripped3) v(done) v(fault)
 .save v(xslice.domain_en0) v(xslice.domain_en1) v(xslice.domain_en2) v(xslice.domain_en3)
-.save v(xslice.vddl0) v(xslice.vddl1) v(xslice.vddl2) v(xslice.vddl3)
+.save v(xslice.vddl0) v(xslice.vddl1) v(xslice.vddl2) v(xslice.vddl3) v(en)
 
 * A sequence that has not ended by 300 us has missed its 50 us per domain already.
 .tran {50n/stepdiv} 300u uic
 
 * The run ends 10 us after DONE or FAULT rises (0.64 V is half the lowest VDDL), since the slice's
-* CPU time grows with every simulated microsecond.
+* CPU time grows with every simulated microsecond. Both are read only once EN is high, since EN
+* low is the sequencer's reset and while VDDL0 comes up FAULT follows it part of the way (0.65 V
+* at slow_cold as VDDL0 passes 1 V).
 .control
+stop when v(en) > 0.64
+run
+delete all
 stop when v(done) > 0.64
 stop when v(fault) > 0.64
-run
+resume
 let start_stop = time[length(time) - 1]
 if start_stop lt 299e-6
   let start_stop = start_stop + 10e-6

@@ -235,7 +235,11 @@ first domain. A PG still low 127 cycles after its own enable raises FAULT and st
 sequence, and the domains already up stay on. A module that trips latches itself off, and the
 sequencer raises FAULT while any TRIPPED is high but leaves the EN pins as they are. DONE rises
 once the last domain has PG and stays high until EN falls. EN low disables every domain and
-clears the sequencer at once, without a clock, and EN low at power-up is its reset.
+clears the sequencer at once, without a clock, and EN low at power-up is its reset. DONE and
+FAULT are defined only while EN is high: with EN low, as VDDL0 comes up, FAULT can follow it
+part of the way (0.651 V at 1.40 us, VDDL0 at 1.0 V, in the slice_start run at slow_cold, 48 mA,
+of the CI run of commit 4a5180e, whose sequencer had one synchroniser for the trip), so a host
+reads them only after raising EN.
 
 The wait for RDY and US is a guard, not a line detector. RDY rises with a fraction of a
 milliampere on the line, and US releases at about 4 mA for four modules, far below what four

@@ -688,9 +688,10 @@ Fault that did not move the line
 Slice sequencer
 ---------------
 
-The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. Every flag from the
-modules passes a two-flop synchroniser, so the state machine acts on a pin two edges after the
-edge that sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
+The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. EN's release, each
+PG, the start condition (every RDY high and every US low) and the trip (any TRIPPED high) each
+pass a two-flop synchroniser, so the state machine acts on a pin two edges after the edge that
+sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
 edge after the previous one's PG, and DONE on the third edge after the last PG. A PG still low
 at the 127th edge after its enable sets FAULT two edges later, and a TRIPPED sets FAULT two
 edges after it rises. ``model/slice_tb.sv`` checks each of these counts.
@@ -702,6 +703,30 @@ Bench blind to the start condition and to trips while stepping
    high with RDY high. Module 2 of the bench now reports ready at 2.2 V, as the bias can on a
    slow line ramp (design review, DR27), and a further case browns module 0 out while the
    sequencer counts down to domain 2. Both changed sequencers now fail (5 and 1 failed checks).
+
+Combined synchronisers that did not start at fast_hot
+   A sequencer with the start condition (every RDY high and every US low) and the trip (any
+   TRIPPED high) each combined before one synchroniser, 33 flip-flops and 1642 transistors
+   against 54 and 2226, passed every case of ``slice_tb`` and ``slice_reset_tb``, the planted
+   step fault still failed eight cases (18 checks), the flow routed it with no violation and
+   89.11 ns of setup and 0.189 ns of hold slack, and ``slice_start`` in MODE 1 at tt took 551 s
+   instead of 708 s with the same figures (``signoff sim``, four runs on the machine). In the CI
+   run of commit 4a5180e, slice_start met every row at tt (settle 18.65 us, held 0.605%), but at
+   fast_hot domain 0 never rose and FAULT was high at the end. A rerun of that deck to 20 us with
+   the sequencer's nodes saved showed EN high at 12 us, the start condition and EN's release
+   through their synchronisers at 14 us with every RDY high and every US low, and DOMAIN_EN0
+   still low at 20 us, so the state machine did not leave IDLE. The cause has not been found,
+   and the sequencer is back to a synchroniser for every pin.
+
+FAULT while VDDL0 comes up
+   In the same CI run both slice_start runs at slow_cold ended at 11 to 12 us with no domain
+   enabled: with EN low, FAULT followed VDDL0 to 0.651 V at 1.40 us as VDDL0 passed 1.0 V, and
+   the bench's stop on FAULT above 0.64 V fired before EN rose. The bench now arms its stops on
+   DONE and FAULT only once EN is high, since EN low is the sequencer's reset and the outputs are
+   defined only after it. With that bench the same sequencer met every row at slow_cold, 48 mA
+   (settle 13.52 us, held 0.624%, ``signoff sim``). The power-up level of FAULT with the
+   sequencer now in place has not been measured; the earlier runs of this sequencer did not stop
+   on it, so it stayed under 0.64 V there.
 
 Synchroniser stages in one time step
    A first transistor run of ``build/logic/slice_sequencer.spice`` at tt, clocked at 10 MHz by

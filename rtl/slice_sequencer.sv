@@ -34,9 +34,10 @@ module slice_sequencer (
     } phase_t;
 
     logic       enable_meta, enable_sync;
-    logic       clear_meta, clear_sync;
+    logic [3:0] ready_meta, ready_sync;
+    logic [3:0] under_meta, under_sync;
     logic [3:0] good_meta, good_sync;
-    logic       tripped_meta, tripped_sync;
+    logic [3:0] tripped_meta, tripped_sync;
 
     phase_t     phase;
     logic       all_at_once;
@@ -60,32 +61,32 @@ module slice_sequencer (
     end
 
     // Flag synchronisers
-    // RDY, US, PG and TRIPPED come from the other modules' VDDL domains. The start condition and
-    // the trip are each combined before one synchroniser, which keeps the slice's transistor
-    // count down: at start-up every RDY only rises and every US only falls, and a TRIPPED only
-    // rises until EN clears the slice, so the AND and the OR change once and cannot glitch.
-    // Each PG is read on its own, since the sequence steps on one domain at a time.
+    // RDY, US, PG and TRIPPED come from the other modules' VDDL domains.
     always_ff @(posedge CLK or negedge EN) begin
         if (!EN) begin
-            clear_meta <= 1'b0;
-            clear_sync <= 1'b0;
+            ready_meta <= 4'b0000;
+            ready_sync <= 4'b0000;
+            under_meta <= 4'b0000;
+            under_sync <= 4'b0000;
             good_meta <= 4'b0000;
             good_sync <= 4'b0000;
-            tripped_meta <= 1'b0;
-            tripped_sync <= 1'b0;
+            tripped_meta <= 4'b0000;
+            tripped_sync <= 4'b0000;
         end else begin
-            clear_meta <= (&RDY) & ~(|US);
-            clear_sync <= clear_meta;
+            ready_meta <= RDY;
+            ready_sync <= ready_meta;
+            under_meta <= US;
+            under_sync <= under_meta;
             good_meta <= PG;
             good_sync <= good_meta;
-            tripped_meta <= |TRIPPED;
+            tripped_meta <= TRIPPED;
             tripped_sync <= tripped_meta;
         end
     end
 
-    assign clear_to_start = clear_sync;
+    assign clear_to_start = (&ready_sync) & ~(|under_sync);
     assign domain_good = all_at_once ? &good_sync : good_sync[domain];
-    assign any_tripped = tripped_sync;
+    assign any_tripped = |tripped_sync;
     assign elapsed = count + 8'd1;
 
     // Sequence
