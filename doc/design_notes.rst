@@ -794,8 +794,18 @@ CI time
    plain edges (see Clock edges) took about a quarter off every clocked run, and the runs that
    remain are the locked rows' own (92 dc runs, 48 loop runs with an operating point for each
    of their eight AC analyses, 20 share runs at a 20 ns step) and the 18 stress runs, which
-   repeat signoff's start-up, load-step and shutdown runs with every node saved. Nothing here
-   has been changed to meet the CI time yet.
+   repeat signoff's start-up, load-step and shutdown runs with every node saved.
+
+   ``make test`` now runs the stress runs beside the two signoff runs, three at a time on the
+   cores that the regulator's five leave, and ``signoff/weave_shunt.toml`` lists the slice's
+   rows ahead of its other rows, since signoff starts the runs of the locked rows first and then
+   those of the configuration in its order (in that run the dc runs of the locked rows started
+   first). The CI run of commit 4a5180e in a clean clone took 90.7 minutes of wall time and 487
+   CPU-minutes, with the combined-synchroniser sequencer (see Slice sequencer) and three of its
+   slice_start runs ended early, so a whole run with the sequencer now in place takes longer
+   still. The slice's runs that ended normally took, in ngspice's count with five to eight runs
+   on the machine: slice_start at tt 1397 s, in MODE 1 566 s; slice_share 490 to 538 s each
+   (ten); slice_line 389 to 409 s each (three).
 
 Memory of a slice run
    A run of the slice holds about 3.4 GB from its first microsecond on, against 573 MB for one

@@ -157,7 +157,7 @@ that everything that failed is listed in `signoff/pending`.
 | `make` | netlists the xschem leaf cells, synthesises the logic to sky130_fd_sc_hd and writes it as SPICE, and draws the shunt core, into `build/` |
 | `make layout` | runs the Magic script `layout/shunt_core.tcl` into `build/layout/shunt_core.gds`, and writes the core's schematic as one netlist for LVS |
 | `make main` | the main job: the dc and startup benches at the typical corner, printing VOUT, VIN and the settle time |
-| `make test` | the tests, the same that CI runs: the project's own tests, the device-voltage check at the three sign-off corners, `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml`, and the pending list |
+| `make test` | the tests, the same that CI runs: the project's own tests, then `signoff run` on `signoff/shunt_core.toml` and `signoff/weave_shunt.toml` (five runs at a time) with the device-voltage check at the three sign-off corners beside them (three runs at a time, its log printed at the end), and the pending list |
 | `make crossings` | outside CI: the short benches at six crossed corners (`crossings/crossings.toml`), recorded in `doc/crossings.rst` |
 | `make stepcheck` | outside CI: each transient bench at tt with its step limit and with a ten times tighter one |
 | `make logic-bench` | the testbenches and reset tests of the shutdown logic and of the slice sequencer, around the model, in Icarus |
