@@ -688,10 +688,9 @@ Fault that did not move the line
 Slice sequencer
 ---------------
 
-The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. EN's release, each
-PG, the start condition (every RDY high and every US low) and the trip (any TRIPPED high) each
-pass a two-flop synchroniser, so the state machine acts on a pin two edges after the edge that
-sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
+The sequencer (``rtl/slice_sequencer.sv``) counts its cycles at the pins. Every flag from the
+modules passes a two-flop synchroniser, so the state machine acts on a pin two edges after the
+edge that sampled it. Domain 0 rises on the third edge after EN, the next domain on the 8th
 edge after the previous one's PG, and DONE on the third edge after the last PG. A PG still low
 at the 127th edge after its enable sets FAULT two edges later, and a TRIPPED sets FAULT two
 edges after it rises. ``model/slice_tb.sv`` checks each of these counts.
