@@ -124,6 +124,8 @@ crossings: all
 		--at iin=0.004,0.016 --at iload=0,0.002 --at stepdiv=2.5 -j $(SIGNOFF_CORES) --out build/crossings/dc 2>&1 | tee build/crossings/dc.txt
 	signoff sim crossings/crossings.toml stab_shunt stab_ldo --corner $(CROSSING_CORNERS) --samples 0 \
 		--at iin=0.004,0.016 --at iload=0,0.002 -j $(SIGNOFF_CORES) --out build/crossings/loops 2>&1 | tee build/crossings/loops.txt
+	signoff sim crossings/crossings.toml stab_ldo --corner $(CROSSING_CORNERS) --samples 0 \
+		--at iin=0.012,0.016 --at iload=0.01 -j $(SIGNOFF_CORES) --out build/crossings/loops_full_load 2>&1 | tee build/crossings/loops_full_load.txt
 	signoff sim crossings/crossings.toml us_margin bias --corner $(CROSSING_CORNERS) --samples 0 \
 		-j $(SIGNOFF_CORES) --out build/crossings/blocks 2>&1 | tee build/crossings/blocks.txt
 
