@@ -20,7 +20,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=MIR}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=FBT}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=TAIL}
-T {input pair, L=2 weak inversion for gm} 40 40 0 0 0.2 0.2 {}
+T {input pair, L=2, dense enough at 70 uA that its drain adds little to OTO} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 0 0 0 {name=M2 L=2 W=100 nf=10 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=OTO}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=VREF}
@@ -32,28 +32,28 @@ C {lab_pin.sym} 820 -30 0 1 {name=l9 lab=VIN}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=MIR}
 C {lab_pin.sym} 820 30 0 1 {name=l11 lab=MIR}
 C {lab_pin.sym} 820 0 0 1 {name=l12 lab=VIN}
-T {mirror load, L=1.2 for a Vdsat near 0.11 V at the ceiling, small gate area for the mirror pole} 840 40 0 0 0.2 0.2 {}
+T {mirror load, L=1.2 for a Vdsat near 0.14 V at the ceiling, small gate area for the mirror pole} 840 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1200 0 0 0 {name=M4 L=1.2 W=200 nf=20 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l13 lab=VIN}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=MIR}
 C {lab_pin.sym} 1220 30 0 1 {name=l15 lab=OTO}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 lab=VIN}
 T {mirror load, matched to M3} 1240 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=160 nf=32 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 0 0 0 {name=M5 L=2 W=280 nf=56 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 lab=TAIL}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 lab=TB}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 lab=VSS}
-T {tail, 80 uA at 16 times MTD, wide for headroom at slow_cold} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=13 model=res_high_po spiceprefix=X mult=1}
+T {tail, 140 uA at 28 times MTD, wide for headroom at slow_cold} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=8.2 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 lab=OTO}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 lab=LAG}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VSS}
-T {lag resistor, 13k sets the mid-band gain and the OTO pole that MF loads} 2040 40 0 0 0.2 0.2 {}
+T {lag resistor, 8.4k sets the mid-band gain and the OTO pole that MF loads} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CZ1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l24 lab=LAG}
 C {lab_pin.sym} 2400 30 0 1 {name=l25 lab=VIN}
-T {lag capacitor, 40 units, 72 pF in all} 2440 40 0 0 0.2 0.2 {}
+T {lag capacitor, 52 units, 94 pF in all} 2440 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 0 0 0 {name=CZ2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 -30 0 1 {name=l26 lab=LAG}
 C {lab_pin.sym} 2800 30 0 1 {name=l27 lab=VIN}
@@ -171,6 +171,42 @@ C {lab_pin.sym} 1600 1530 0 1 {name=l101 lab=VIN}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 1500 0 0 {name=CZ40 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 1470 0 1 {name=l102 lab=LAG}
 C {lab_pin.sym} 2000 1530 0 1 {name=l103 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5000 0 0 {name=CZ41 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 4970 0 1 {name=l1100 lab=LAG}
+C {lab_pin.sym} 0 5030 0 1 {name=l1101 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5000 0 0 {name=CZ42 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 4970 0 1 {name=l1102 lab=LAG}
+C {lab_pin.sym} 400 5030 0 1 {name=l1103 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5000 0 0 {name=CZ43 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 4970 0 1 {name=l1104 lab=LAG}
+C {lab_pin.sym} 800 5030 0 1 {name=l1105 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5000 0 0 {name=CZ44 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 4970 0 1 {name=l1106 lab=LAG}
+C {lab_pin.sym} 1200 5030 0 1 {name=l1107 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 5000 0 0 {name=CZ45 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1600 4970 0 1 {name=l1108 lab=LAG}
+C {lab_pin.sym} 1600 5030 0 1 {name=l1109 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 5000 0 0 {name=CZ46 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 4970 0 1 {name=l1110 lab=LAG}
+C {lab_pin.sym} 2000 5030 0 1 {name=l1111 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 5000 0 0 {name=CZ47 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2400 4970 0 1 {name=l1112 lab=LAG}
+C {lab_pin.sym} 2400 5030 0 1 {name=l1113 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 5000 0 0 {name=CZ48 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2800 4970 0 1 {name=l1114 lab=LAG}
+C {lab_pin.sym} 2800 5030 0 1 {name=l1115 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 5300 0 0 {name=CZ49 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 5270 0 1 {name=l1116 lab=LAG}
+C {lab_pin.sym} 0 5330 0 1 {name=l1117 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 5300 0 0 {name=CZ50 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 400 5270 0 1 {name=l1118 lab=LAG}
+C {lab_pin.sym} 400 5330 0 1 {name=l1119 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 5300 0 0 {name=CZ51 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 800 5270 0 1 {name=l1120 lab=LAG}
+C {lab_pin.sym} 800 5330 0 1 {name=l1121 lab=VIN}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 5300 0 0 {name=CZ52 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 5270 0 1 {name=l1122 lab=LAG}
+C {lab_pin.sym} 1200 5330 0 1 {name=l1123 lab=VIN}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2400 1500 0 0 {name=MF L=0.5 W=500 nf=50 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l104 lab=VIN}
 C {lab_pin.sym} 2380 1500 0 0 {name=l105 lab=OTO}
@@ -428,10 +464,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 3300 0 0 {name=CFF3 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2400 3270 0 1 {name=l263 lab=VOUT}
 C {lab_pin.sym} 2400 3330 0 1 {name=l264 lab=FB}
 T {third feed-forward unit} 2440 3340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 3300 0 0 {name=CMIR model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
-C {lab_pin.sym} 2800 3270 0 1 {name=l265 lab=MIR}
-C {lab_pin.sym} 2800 3330 0 1 {name=l266 lab=VSS}
-T {mirror balance, 70 fF, lets OTO follow VIN} 2840 3340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1600 3500 0 0 {name=MTD L=2 W=10 nf=2 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1620 3470 0 1 {name=l904 lab=TB}
 C {lab_pin.sym} 1580 3500 0 0 {name=l905 lab=TB}
