@@ -9,9 +9,10 @@ rpass vddl pass_en 1k
 
 * The shunt current follows a set ramp. It starts with the whole 4 mA line less the quiescent
 * current, falls to 0.2 mA by 22 us so that US is asserted, and from 25 us rises to 3.4 mA at
-* 65 us and on to 16.2 mA as the line rises to 17 mA by 125 us. The load takes what the ramp
-* leaves after the quiescent current measured in VSS.
-iline 0 vin pwl(0 4m 65u 4m 125u 17m)
+* 65 us and on to 16.4 mA or more as the line rises to 17.5 mA by 125 us. The load takes what the
+* ramp leaves after the quiescent current measured in VSS, and the line's top leaves room for
+* 1.1 mA of it, which ff with low resistors at 105 C nearly reaches.
+iline 0 vin pwl(0 4m 65u 4m 125u 17.5m)
 cin vin 0 1n
 cout vout 0 2.2n
 bload vout 0 i={max(0, 3.8m * min(1, max(0, (time - 2u) / 20u)) - 3.2m * min(1, max(0, (time - 25u) / 40u))
