@@ -49,7 +49,7 @@ C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RZ W=0.35 L=8.2 model=res_high
 C {lab_pin.sym} 2000 -30 0 1 {name=l21 lab=OTO}
 C {lab_pin.sym} 2000 30 0 1 {name=l22 lab=LAG}
 C {lab_pin.sym} 1980 0 0 0 {name=l23 lab=VSS}
-T {lag resistor, 8.4k sets the mid-band gain and the OTO pole that MF loads} 2040 40 0 0 0.2 0.2 {}
+T {lag resistor, 9.1k sets the mid-band gain and the OTO pole that MF loads} 2040 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=CZ1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -30 0 1 {name=l24 lab=LAG}
 C {lab_pin.sym} 2400 30 0 1 {name=l25 lab=VIN}
