@@ -141,7 +141,8 @@ def document(records, run):
         "Input voltage with no load, against the line 2.2 V + 100 ohm x Iin. The line is "
         f"untrimmed, so it is held within {LINE_TOLERANCE_PCT:g}% at tt only, and R3's spread "
         "moves its slope at the other corners. Below about 1 mA the shunt is off and the "
-        "under-shunt flag is up.",
+        "under-shunt flag is up, and where the quiescent current is more than the line VIN "
+        "collapses.",
         "",
     ]
     currents = (0.5, 1.0, 2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
