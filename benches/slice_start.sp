@@ -31,7 +31,9 @@ xslice vin vss vssp vref vofs clk en mode p5 p4 p3 p2 p1 p0 vout0 vout1 vout2 vo
 .save v(xslice.vddl0) v(xslice.vddl1) v(xslice.vddl2) v(xslice.vddl3) v(en)
 
 * A sequence that has not ended by 300 us has missed its 50 us per domain already.
-.tran {50n/stepdiv} 300u uic
+* The step limit is 20 ns, as in share. At 50 ns module 0's EN synchroniser at fast_hot lost its
+* state at a clock edge with EN, RDY and its input steady, and at 20 ns it held.
+.tran {20n/stepdiv} 300u uic
 
 * The run ends 10 us after DONE or FAULT rises (0.64 V is half the lowest VDDL), since the slice's
 * CPU time grows with every simulated microsecond. Both are read only once EN is high, since EN
