@@ -125,20 +125,21 @@ fast_hot     ff       105 C   high
 Known limitations
 -----------------
 
-The LDO loop is only conditionally stable with no load. Below its crossover two poles near
-20 kHz take the phase to within 7.2 deg of -180 deg at fast_hot, 4 mA in and 4.7 nF (10.3 and
-14.9 deg at 12 and 16 mA, 15.4 deg at tt and 25.4 deg at slow_cold with 4 mA), where the loop
-gain is still 30 to 40 dB. The margin at the crossover itself is at least 63.8 deg with no
-load. The project's row pm_ldo_below_crossover asks for 30 deg at fast_hot and stands in
-``signoff/pending``. The fast_hot figures come from the CI run of commit e6dec20, the tt and
-slow_cold ones from ``signoff sim`` stab_ldo on the same cells (extracted core, other blocks
-schematic). The load step, start-up and shutdown rows are met at every corner, but no run
-releases the load to zero at fast_hot. VOUT's capacitor must stay at 4.7 nF or less, because a
-larger one moves the crossover toward the dip.
+The LDO loop is only conditionally stable with no load. Below its crossover two poles near 20
+kHz take the phase to within 7.5 deg of -180 deg at fast_hot, 4 mA in and 4.7 nF (10.8 and 15.1
+deg at 12 and 16 mA, 14.6 deg at tt and 23.8 deg at slow_cold with 4 mA), where the loop gain
+is still 30 to 35 dB. The margin at the crossover itself is at least 65.6 deg with no load. The
+project's row pm_ldo_below_crossover asks for 30 deg at fast_hot and stands in
+``signoff/pending``. These figures come from the CI run of commit 6562894 (extracted core,
+other blocks schematic). The load step, start-up and shutdown rows are met at every corner, but
+no run releases the load to zero at fast_hot. VOUT's capacitor must stay at 4.7 nF or less,
+because a larger one moves the crossover toward the dip.
 
-At fs, 27 C, 16 mA in and no load, outside the sign-off corners, VOUT reads 1.833 V, 3 mV
-inside its limit, and the OTA output sits only 91 mV under VIN, against the 110 mV that the
-design budgets (``make crossings``, see the document Crossed corners).
+At fs with no load, outside the sign-off corners, VOUT is above its limit at 12 and 16 mA in,
+at 27 C (1.843 and 1.852 V) and at 105 C (1.859 and 1.872 V). With 2 mA of load it holds (1.823
+V at 16 mA, 27 C). At 16 mA, 27 C and no load the OTA output sits only 92 mV under VIN, against
+the 110 mV that the design budgets for the mirror output (``make crossings`` and ``signoff
+sim`` dc, see the document Crossed corners).
 
 Blocks and views
 ----------------
@@ -252,29 +253,29 @@ carries its final current, as for one module.
    Sequenced start of the slice, 48 mA line ramped in 10 us, EN at 12 us, domain loads 8, 5,
    2 and 0 mA, 4.7 nF on VIN and on each domain, tt (schematic cells, extracted core).
 
-In the run behind the figure (the slice_start run of ``make datasheet`` at tt, commit 1cf9b52,
-schematic cells with the extracted core, drawn by ``tools/datasheet_plots.py`` without rerunning
-the other plots), domain 0 is enabled at 14.5 us, 2.5 us after EN, and each
-domain's PG follows its enable by 18.5 to 18.7 us. The next enable comes 7.4 us after each
-PG, and DONE rises at 113.5 us. Every domain is within 2% at most 18.7 us after its own enable,
-and the domains already up stay within 0.60% while a later one starts. DONE rises at 93.5 us
-at slow_cold and 138.5 us at fast_hot, and at 89.5 us with 16 mA at slow_cold, so the whole
-sequence stays well under 250 us. With MODE 1 the four domains come up together and DONE
-rises at 35.5 us at tt.
+In the run behind the figure (the slice_start run of ``make datasheet`` at tt, commit 6562894,
+schematic cells with the extracted core), domain 0 is enabled at 14.5 us, 2.5 us after EN, and
+each domain's PG follows its enable by 18.5 to 18.6 us. The next enable comes 7.4 to 7.5 us
+after each PG, and DONE rises at 113.5 us. Every domain is within 2% at most 18.7 us after its
+own enable, and the domains already up stay within 0.73% while a later one starts. In the CI
+run of the same commit DONE rises at 93.5 us at slow_cold and 138.5 us at fast_hot, and at
+89.5 us with 16 mA at slow_cold, so the whole sequence stays well under 250 us. With MODE 1 the
+four domains come up together and DONE rises at 35.5 us at tt.
 
 Domain load
 ~~~~~~~~~~~
 
 Because each module carries a quarter of the line, a domain can draw only what its module's
 share leaves after the module's quiescent current and the under-shunt trip current. In the
-worst mismatch sample that is about 0.92 x Iline/4 - 1.4 mA (Design review, RV5):
+worst mismatch sample that is about 0.92 x Iline/4 - 1.5 mA (Design review, RV5, whose 1.4 mA
+predates the LDO's 140 uA tail and its 65 uA more quiescent current):
 
 ==============  ======================
 Line current    Largest domain load
 ==============  ======================
-16 mA           2.3 mA
-32 mA           6.0 mA
-48 mA           9.6 mA
+16 mA           2.2 mA
+32 mA           5.9 mA
+48 mA           9.5 mA
 50 mA and up    10 mA
 ==============  ======================
 
@@ -289,12 +290,12 @@ Specification
 
 Every row of the specification is listed below with its limit and its worst figure over the
 corners, load points and mismatch samples that the row names, from the CI run of commit
-e6dec20 (``signoff run`` of ``signoff/shunt_core.toml``, SIGNOFF PASS, and of
+6562894 (``signoff run`` of ``signoff/shunt_core.toml``, SIGNOFF PASS, and of
 ``signoff/weave_shunt.toml``, SIGNOFF OPEN with pm_ldo_below_crossover pending).
 In the analog rows the shunt core is extracted from its layout (Magic, capacitance only) and
 the other cells are schematics. The two stretch rows, rout and share_stretch, gate nothing,
-and share_stretch is missed. The last two rows are the project's own, from the same run's
-flow bench.
+and both are met. The rows after share_stretch are the project's own, from the same run. The
+rows of the power-good cell, the sequencer and the slice are in the next section.
 
 .. list-table::
    :header-rows: 1
@@ -308,92 +309,92 @@ flow bench.
    * - vout_12ma
      - Output, 12 mA input, 0 and 10 mA load
      - 1.764 to 1.836 V
-     - 1.812 V
-     - slow_cold iin=0.012 iload=0.0; schematic, extracted core
+     - 1.8146 V
+     - tt iin=0.012 iload=0.0; schematic, extracted core
    * - vout_4ma
      - Output, 4 mA input, 2 mA load
      - 1.764 to 1.836 V
-     - 1.8103 V
+     - 1.8124 V
      - slow_cold iin=0.004 iload=0.002; schematic, extracted core
    * - vout_12ma_mismatch
      - Output, 12 mA input, 0 and 10 mA load, mismatch
      - 1.764 to 1.836 V
-     - 1.8163 V
-     - slow_cold iin=0.012 iload=0.0 sample 6; schematic, extracted core
+     - 1.8192 V
+     - tt iin=0.012 iload=0.0 sample 7; schematic, extracted core
    * - vout_4ma_mismatch
      - Output, 4 mA input, 2 mA load, mismatch
      - 1.764 to 1.836 V
-     - 1.8147 V
-     - slow_cold iin=0.004 iload=0.002 sample 6; schematic, extracted core
+     - 1.8169 V
+     - slow_cold iin=0.004 iload=0.002 sample 7; schematic, extracted core
    * - main_tt
      - Main function: output at 12 mA input, 5 mA load, typical
      - 1.764 to 1.836 V
-     - 1.8089 V
+     - 1.8107 V
      - tt iin=0.012 iload=0.005; schematic, extracted core
    * - main_corners
      - Main function: output at the input-current extremes
      - 1.764 to 1.836 V
-     - 1.8124 V
+     - 1.8151 V
      - tt iin=0.016 iload=0.0; schematic, extracted core
    * - input_iv_tt
      - Input voltage against 2.2 V + 100 ohm x Iin, typical
      - -5 to 5 %
-     - -1.4467 %
+     - -1.6158 %
      - tt iin=0.016 iload=0.002; schematic, extracted core
    * - iq
      - Current besides load and shunt, 12 mA input
      - at most 800 uA
-     - 722.01 uA
+     - 786.99 uA
      - tt iin=0.012 iload=0.0; schematic, extracted core
    * - pm_shunt
      - Shunt loop phase margin, 100 pF to 4.7 nF input
      - at least 45 deg
-     - 51.015 deg
-     - fast_hot iin=0.016 iload=0.002; schematic, extracted core
+     - 50.5 deg
+     - slow_cold iin=0.004 iload=0.002; schematic, extracted core
    * - pm_shunt_full_load
      - Shunt loop phase margin, 10 mA load
      - at least 45 deg
-     - 50.993 deg
+     - 49.806 deg
      - slow_cold iin=0.012 iload=0.01; schematic, extracted core
    * - pm_ldo
      - LDO loop phase margin, 2.2 to 4.7 nF output
      - at least 45 deg
-     - 54.147 deg
-     - slow_cold iin=0.016 iload=0.002; schematic, extracted core
+     - 60.13 deg
+     - slow_cold iin=0.004 iload=0.002; schematic, extracted core
    * - pm_ldo_full_load
      - LDO loop phase margin, 10 mA load
      - at least 45 deg
-     - 46.475 deg
+     - 55.831 deg
      - slow_cold iin=0.016 iload=0.01; schematic, extracted core
    * - load_step
      - Output deviation, 1 to 9 mA load step, 1 us edges
      - at most 50 mV
-     - 43.855 mV
+     - 44.874 mV
      - fast_hot; schematic, extracted core
    * - startup
      - Output within 2% after input ramp and enable at 20 us
      - at most 50 us
-     - 45.55 us
+     - 44.977 us
      - fast_hot iload=0.01; schematic, extracted core
    * - bias_startup
      - Bias start-up after the input passes 2.4 V
      - at most 10 us
-     - 2.5506 us
+     - 2.5509 us
      - fast_hot ramp=1e-06; schematic, extracted core
    * - share
      - Current share, two modules on 20 mA, -40 C
      - at most 8 %
-     - 4.2898 %
-     - slow_cold temp=-40 sample 8; schematic, extracted core
+     - 3.7342 %
+     - slow_cold temp=-40 sample 10; schematic, extracted core
    * - undershunt_trip
      - Under-shunt flag trip point
      - 0.3 to 0.7 mA
-     - 0.3771 mA
+     - 0.37711 mA
      - fast_hot iin=0.016; schematic, extracted core
    * - model_vin
      - Model input voltage at 12 mA against the transistors
      - -2 to 2 %
-     - -0.0376 %
+     - -0.0289 %
      - fast_hot; model and transistors, extracted core
    * - logic_bench
      - Logic self-checking bench around the model
@@ -423,32 +424,32 @@ flow bench.
    * - rout
      - DC output resistance, 1 to 9 mA (stretch)
      - at most 1 ohm
-     - 0.47824 ohm
+     - 0.58563 ohm
      - tt; schematic, extracted core
    * - share_stretch
      - Current share (stretch)
      - at most 4 %
-     - 4.2898 %
-     - slow_cold temp=-40 sample 8; schematic, extracted core; missed (stretch)
+     - 3.7342 %
+     - slow_cold temp=-40 sample 10; schematic, extracted core; met (stretch)
    * - shutdown_vin
      - Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF
      - at most 5.5 V
-     - 5.3373 V
+     - 5.1532 V
      - fast_hot event=2 iin=0.016; schematic, extracted core
    * - startup_4ma_100p
      - Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out
      - at most 50 us
-     - 44.868 us
+     - 44.286 us
      - fast_hot cinput=1e-10 iin=0.004 iload=0.002; schematic, extracted core
    * - us_margin
      - Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA
      - at least 150 mV
-     - 295.76 mV
+     - 297.18 mV
      - slow_cold; schematic, extracted core
    * - core_x_error
      - Sense node X against VOFS, shunt loop closed around the drawn core
      - -20 to 20 mV
-     - -0.85324 mV
+     - -0.88651 mV
      - fast_hot iin=0.004; extracted core
    * - upset_failures
      - Gate-level upset run on the routed netlist, failed checks
@@ -463,71 +464,70 @@ flow bench.
    * - vout_peak_dc
      - Output peak from power-up to settled DC
      - at most 1.9 V
-     - 1.8124 V
+     - 1.8151 V
      - tt iin=0.016 iload=0.0; schematic, extracted core
    * - vout_peak_dc_12ma_mismatch
      - Output peak from power-up, 12 mA input, 0 and 10 mA load, mismatch
      - at most 1.9 V
-     - 1.8163 V
-     - slow_cold iin=0.012 iload=0.0 sample 6; schematic, extracted core
+     - 1.8192 V
+     - tt iin=0.012 iload=0.0 sample 7; schematic, extracted core
    * - vout_peak_dc_4ma_mismatch
      - Output peak from power-up, 4 mA input, 2 mA load, mismatch
      - at most 1.9 V
-     - 1.8147 V
-     - slow_cold iin=0.004 iload=0.002 sample 6; schematic, extracted core
+     - 1.8169 V
+     - slow_cold iin=0.004 iload=0.002 sample 7; schematic, extracted core
    * - vout_peak_startup
      - Output peak in the start-up run
      - at most 1.9 V
-     - 1.812 V
+     - 1.8146 V
      - tt iload=0.0; schematic, extracted core
    * - vin_min_dc
      - Least input voltage after enable, power-up to settled DC
      - at least 2.2 V
-     - 2.4256 V
+     - 2.4191 V
      - slow_cold iin=0.004 iload=0.002; schematic, extracted core
    * - vin_min_dc_12ma_mismatch
      - Least input voltage after enable, 12 mA input, 0 and 10 mA load, mismatch
      - at least 2.2 V
-     - 2.9988 V
-     - slow_cold iin=0.012 iload=0.01 sample 8; schematic, extracted core
+     - 3.0092 V
+     - slow_cold iin=0.012 iload=0.01 sample 7; schematic, extracted core
    * - vin_min_dc_4ma_mismatch
      - Least input voltage after enable, 4 mA input, 2 mA load, mismatch
      - at least 2.2 V
-     - 2.3859 V
-     - slow_cold iin=0.004 iload=0.002 sample 8; schematic, extracted core
+     - 2.4067 V
+     - slow_cold iin=0.004 iload=0.002 sample 3; schematic, extracted core
    * - vin_min_startup
      - Least input voltage after enable in the start-up run
      - at least 2.2 V
-     - 3.0367 V
+     - 3.0305 V
      - slow_cold iload=0.01; schematic, extracted core
    * - vout_before_enable
      - Output before enable in the start-up run
      - at most 0.1 V
-     - 0.00578 V
+     - 0.0057777 V
      - fast_hot iload=0.0; schematic, extracted core
+   * - pm_ldo_full_load_cold
+     - LDO loop phase margin, 10 mA load, at -40 and 27 C
+     - at least 45 deg
+     - 47.893 deg
+     - fast_hot iin=0.016 iload=0.01 temp=-40; schematic, extracted core
    * - pm_ldo_below_crossover
      - LDO loop, least phase margin below crossover wherever the loop gain is above 0 dB, no load
      - at least 30 deg
-     - 7.2469 deg, missed and pending
+     - 7.537 deg, missed and pending
      - fast_hot iin=0.004 iload=0.0; schematic, extracted core
    * - core_vin_line
      - Input voltage against 2.2 V + 100 ohm x Iin, shunt loop closed around the core, typical
      - -5 to 5 %
-     - -1.4243 %
+     - -1.5936 %
      - tt iin=0.016; extracted core
 
 Power good, sequencer and slice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The rows of the power-good cell and the sequencer below come from a ``signoff run`` of
-``signoff/weave_shunt.toml`` at commit b056597 in a clean clone (before the slice's benches
-were added), in which every other row but pm_ldo_below_crossover was met. In that run the
-power-good cell raised iq to 727.0 uA, and shutdown_vin, which now counts only a trip after
-blanking, read 5.336 V at fast_hot. The slice rows come from ``signoff sim`` runs of
-slice_start (commits faa9122 and cf28d49, 48 mA at the three corners, 16 mA at slow_cold and
-MODE 1 at tt), slice_share (five samples at tt, -40 C, at cf28d49, and five at slow_cold,
--40 C, at 1cf9b52) and slice_line (33ad187, which still had the bench clock's graded edges).
-The power-good cell and the slice run on schematic cells with the extracted core.
+The rows of the power-good cell, the sequencer and the slice below come from the same CI run
+of commit 6562894. The power-good cell and the slice run on schematic cells with the extracted
+core.
 
 =======================  =====================================  ============  ==================
 Row                      What is judged                         Limit         Worst
@@ -544,30 +544,30 @@ slice_logic_reset        unknown outputs after reset            0             0
 slice_flow_route         routing violations of the sequencer    0             0
 slice_flow_setup         setup slack, both corners, 5% derate   at least 0    88.42 ns
 slice_flow_hold          hold slack, both corners, 5% derate    at least 0    0.205 ns
-slice_start_settle       each domain within 2% after its        at most       26.00 us,
+slice_start_settle       each domain within 2% after its        at most       25.93 us,
                          enable, MODE 0, 48 mA                  50 us         fast_hot
-slice_start_held         domains already up while a later one   at most 2%    0.623%, slow_cold
+slice_start_held         domains already up while a later one   at most 2%    0.755%, slow_cold
                          starts
 slice_start_vin          input peak                             at most       3.596 V, fast_hot
                                                                 5.5 V
-slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12.96 us,
+slice_start_settle_16ma  as slice_start_settle, 16 mA, 2 mA     at most       12.94 us,
                          on each domain                         50 us         slow_cold
-slice_start_together     every domain at the end, MODE 1, and   within 2%,    0.665%, tt, none
+slice_start_together     every domain at the end, MODE 1, and   within 2%,    0.810%, tt, none
                          no module tripped (the rows ending     none          tripped
                          in vout and tripped)
-slice_share              each module's input current against    within 8%     4.698% (slow_cold,
-                         a quarter of 48 mA, ten samples                      sample 1; 1.99 to
-                                                                              4.70%)
-slice_line               VIN against 2.2 V + 25 ohm x Iline     within 5%     -1.403% at 64 mA
+slice_share              each module's input current against    within 8%     3.740% (slow_cold,
+                         a quarter of 48 mA, ten samples                      sample 4; 1.43 to
+                                                                              3.74%)
+slice_line               VIN against 2.2 V + 25 ohm x Iline     within 5%     -1.578% at 16 mA
 =======================  =====================================  ============  ==================
 
 How the plots were made
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Every plot below was drawn by ``make datasheet`` at commit e6dec20, and each names its run in
-its caption line. The slice's timing diagram in Four-module slice was drawn by the same script
-from the slice run of ``make datasheet`` at commit 1cf9b52, with the other runs not repeated. ``make datasheet`` runs the simulations with at most two at a time, one
-thread each, and then ``tools/datasheet_plots.py``. It ran beside other jobs and was not timed.
+Every plot below, and the slice's timing diagram in Four-module slice, was drawn by ``make
+datasheet`` at commit 6562894, and each names its run in its caption line. ``make datasheet``
+runs the simulations with at most two at a time, one thread each, and then
+``tools/datasheet_plots.py``. It ran beside other jobs and was not timed.
 
 The runs marked signoff sim use the configuration ``build/datasheet/datasheet.toml``, which
 the script writes. It includes ``signoff/weave_shunt.toml``, so the models, corners and solver
@@ -627,12 +627,12 @@ Input line
 .. figure:: datasheet_input_line.png
    :width: 90%
 
-   VIN against line current at 2 mA load (extracted core, signoff sim, e6dec20).
+   VIN against line current at 2 mA load (extracted core, signoff sim, 6562894).
 
 The line's slope follows the poly resistor R3 through the resistor corners, while its offset
-stays within 32 mV of 2.2 V. Straight-line fits give 2.171 V + 98.4 ohm x Iin at tt,
-2.168 V + 81.3 ohm x Iin at slow_cold and 2.177 V + 117.4 ohm x Iin at fast_hot. At 16 mA,
-VIN is 3.745 V at tt, 3.469 V at slow_cold and 4.055 V at fast_hot, which the devices that
+stays within 38 mV of 2.2 V. Straight-line fits give 2.165 V + 98.4 ohm x Iin at tt,
+2.162 V + 81.2 ohm x Iin at slow_cold and 2.171 V + 117.4 ohm x Iin at fast_hot. At 16 mA,
+VIN is 3.739 V at tt, 3.462 V at slow_cold and 4.048 V at fast_hot, which the devices that
 load the line must allow for.
 
 Output against load
@@ -641,10 +641,10 @@ Output against load
 .. figure:: datasheet_output_load.png
    :width: 90%
 
-   VOUT against load at 12 mA in (extracted core, signoff sim, e6dec20).
+   VOUT against load at 12 mA in (extracted core, signoff sim, 6562894).
 
-VOUT falls by 4.3 to 6.0 mV from no load to 10 mA, or 0.43 ohm at slow_cold, 0.51 ohm at tt
-and 0.60 ohm at fast_hot end to end. Over the first 2 mA the fictive load hands its current
+VOUT falls by 5.4 to 7.3 mV from no load to 10 mA, or 0.54 ohm at slow_cold, 0.62 ohm at tt
+and 0.73 ohm at fast_hot end to end. Over the first 2 mA the fictive load hands its current
 over to the load, so the pass current changes less there than the load.
 
 Load step
@@ -654,11 +654,11 @@ Load step
    :width: 90%
 
    Load step of 1 to 9 mA and back, 1 us edges, 12 mA in, 100 pF in, 2.2 nF out (schematic,
-   tt, run_deck.py, e6dec20).
+   tt, run_deck.py, 6562894).
 
-At tt VOUT dips by 27.6 mV as the load rises and overshoots by 34.3 mV as it falls, each
-against its level before the edge, and it is back within 1 mV of its new level 4.7 us after
-each edge begins. The settled levels, 1.8111 V at 1 mA and 1.8073 V at 9 mA, give 0.48 ohm.
+At tt VOUT dips by 28.4 mV as the load rises and overshoots by 35.6 mV as it falls, each
+against its level before the edge, and it is back within 1 mV of its new level 4.2 us after
+each edge begins. The settled levels, 1.8135 V at 1 mA and 1.8088 V at 9 mA, give 0.59 ohm.
 VIN falls by 70 mV during the rising step while the shunt loop hands 8 mA over to the pass
 device.
 
@@ -669,7 +669,7 @@ Start-up
    :width: 90%
 
    Line ramped to 12 mA in 10 us, 4.7 nF on VIN and VOUT, EN at 20 us, 10 mA load (schematic,
-   tt, run_deck.py, e6dec20).
+   tt, run_deck.py, 6562894).
 
 RDY rises at 5.8 us, the logic asserts PASS_EN at 21.5 us, 1.5 us after EN, and VOUT stays
 within 2% of 1.8 V from 38.2 us on, without overshoot. Before EN VOUT stays under 2 mV,
@@ -682,10 +682,10 @@ Loop gain
    :width: 90%
 
    Shunt loop gain at slow_cold, 12 mA in, 10 mA load, the worst point of the row
-   pm_shunt_full_load (extracted core, signoff sim, e6dec20).
+   pm_shunt_full_load (extracted core, signoff sim, 6562894).
 
 That run sweeps the input capacitor from 100 pF to 4.7 nF against 2.2 and 4.7 nF on the
-output. Its worst case has 51.0 deg at 4.63 MHz, and the grey curves are the other fifteen
+output. Its worst case has 49.8 deg at 4.40 MHz, and the grey curves are the other fifteen
 cases.
 
 .. figure:: datasheet_loop_ldo.png
@@ -693,16 +693,16 @@ cases.
 
    LDO loop gain at slow_cold, 16 mA in, 10 mA load, and at fast_hot, 4 mA in, no load, the
    worst points of the rows pm_ldo_full_load and pm_ldo (extracted core, signoff sim,
-   e6dec20).
+   6562894).
 
-At slow_cold with full load the worst case has 46.5 deg at 18.1 MHz. At fast_hot with no
-load it has 67.5 deg at 513 kHz, but below that crossover the phase comes within 7.2 deg of
--180 deg while the loop gain is still 30 to 40 dB (see Known limitations). A larger output
+At slow_cold with full load the worst case has 55.8 deg at 15.5 MHz. At fast_hot with no
+load it has 65.6 deg at 489 kHz, but below that crossover the phase comes within 7.5 deg of
+-180 deg while the loop gain is still about 30 dB (see Known limitations). A larger output
 capacitor would move the crossover toward that dip. Nothing above 4.7 nF on VOUT has been
 simulated, and the macro should not be given more.
 
-The figures agree with the margins that the CI run of commit e6dec20 gives at the same
-points (50.993, 46.475 and 67.507 deg), and the script checks each run's worst case against
+The figures agree with the margins that the CI run of commit 6562894 gives at the same
+points (49.806, 55.832 and 65.628 deg), and the script checks each run's worst case against
 the margin that the bench itself prints.
 
 Output noise
@@ -712,7 +712,7 @@ Output noise
    :width: 90%
 
    Output noise density at 12 mA in and 5 mA load, tt, a .noise estimate (schematic,
-   ``benches/noise.sp``, e6dec20).
+   ``benches/noise.sp``, 6562894).
 
 This figure is an estimate from ngspice's small-signal .noise analysis. ngspice has no
 periodic noise analysis, and the logic is clocked, so the run holds PASS_EN high and leaves
@@ -723,15 +723,14 @@ sources behind 1 kohm, as in the benches.
 =======================  =================  ======================
 Band                     All sources        The macro's devices
 =======================  =================  ======================
-10 Hz to 100 kHz         23.1 uV rms        23.1 uV rms
-10 Hz to 10 MHz          58.3 uV rms        56.6 uV rms
+10 Hz to 100 kHz         23.9 uV rms        23.9 uV rms
+10 Hz to 10 MHz          54.6 uV rms        52.9 uV rms
 =======================  =================  ======================
 
-At commit c0fac02 the density was 1.17 uV/rtHz at 10 Hz, 79 nV/rtHz at 10 kHz, 57 nV/rtHz
-at 100 kHz and 14 nV/rtHz at 10 MHz, and the integrals above moved by less than 0.1 uV rms
-since. Most of it comes from the LDO: the flicker and thermal noise of the
+The density is 1.28 uV/rtHz at 10 Hz, 82 nV/rtHz at 10 kHz, 57 nV/rtHz at 100 kHz and
+11 nV/rtHz at 10 MHz. Most of it comes from the LDO: the flicker and thermal noise of the
 OTA's input pair and mirror, and the thermal noise of the feedback divider's top resistors.
-The 1 kohm behind VREF adds 13.9 uV rms over the wide band. The noise of the reference itself
+The 1 kohm behind VREF adds 13.6 uV rms over the wide band. The noise of the reference itself
 is the integrator's, and it appears at VOUT multiplied by 1.5 within the LDO's bandwidth.
 
 The run needs three things to be trusted, and each was checked:
@@ -754,26 +753,26 @@ The real-number model (``model/weave_shunt_model.sv``) follows the equations of 
 line, the output and the shutdown, with the project's undershunt_filter inside it. The model
 bench takes every parameter from block simulations at its corner and then compares the
 model's VIN with the whole analog part's at 12 mA and 5 mA load (the row model_vin). These
-are the parameters from the model bench of commit 3018245 (``make model-records``), with the
+are the parameters from the model bench of commit 6562894 (``make model-records``), with the
 core extracted:
 
 ==============================  ========  =========  ========
 Parameter                       tt        slow_cold  fast_hot
 ==============================  ========  =========  ========
-R3 (kohm)                       10.00     8.26       11.96
+R3 (kohm)                       10.05     8.29       12.04
 Shunt sense ratio               100.4     100.3      100.4
-Pass sense ratio                99.76     100.3      99.22
+Pass sense ratio                102.4     103.7      101.3
 X (V)                           2.1993    2.1995     2.1989
-Iq at 3.4 V (uA)                359       456        276
-Iq slope (uA/V)                 12.5      22.5       9.4
-VOUT at no load (V)             1.8133    1.8131     1.8136
-Output resistance (ohm)         0.62      0.52       0.77
-Dropout at 5 mA (mV)            77        78         78
+Iq at 3.4 V (uA)                672       866        518
+Iq slope (uA/V)                 62.3      68.7       71.9
+VOUT at no load (V)             1.8147    1.8148     1.8142
+Output resistance (ohm)         0.62      0.54       0.72
+Dropout at 5 mA (mV)            77        79         80
 Under-shunt trip (mA)           0.477     0.598      0.387
 Under-shunt release (mA)        0.566     0.699      0.464
-RDY falls below (V)             2.03      1.68       2.18
-VIN at 12 mA, model (V)         3.3471    3.1394     3.5811
-VIN at 12 mA, transistors (V)   3.3476    3.1386     3.5829
+RDY falls below (V)             1.98      1.68       1.93
+VIN at 12 mA, model (V)         3.3392    3.1317     3.5731
+VIN at 12 mA, transistors (V)   3.3393    3.1309     3.5742
 ==============================  ========  =========  ========
 
 The model's PG follows two more parameters, VPG_RISE_V and VPG_FALL_V, which the model bench

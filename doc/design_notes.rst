@@ -76,9 +76,7 @@ Margin with 4.7 nF on the output
    capacitance at SGA lowered the crossover further into the LDO's band (36.8 deg), and a
    smaller Cc made it worse (27.2 deg). Cc/2 is 3.2 pF (28 um squares), which keeps the
    crossover above that band. A Cc/2 of 4.1 pF gained nothing at 10 mA load and cost 7 deg at
-   fast_hot, 16 mA, 100 pF, where the crossover nears the cascode-source pole. Doubling the
-   LDO's mirror balance capacitor raised the 10 mA case by 1.5 deg but cost 11 deg at
-   fast_hot, 12 mA in, 2 mA load, so it stays at 70 fF.
+   fast_hot, 16 mA, 100 pF, where the crossover nears the cascode-source pole.
 
 LDO
 ---
@@ -130,9 +128,11 @@ Pull-up middle node
 
 Tail headroom at slow_cold
    The OTA tail (eight NB units) had about 11 mV over Vdsat at slow_cold and VIN 2.48 V,
-   because TAIL sits a threshold under VREF. The tail is W=160 L=2 fed from its own diode MTD
-   (W=10 L=2) at 5 uA from a PB half unit, 80 uA at a quarter of the former current density.
-   The block bench gives 114 mV at ss, -40 C, VIN 2.47 V, for 5 uA more quiescent current.
+   because TAIL sits a threshold under VREF. The tail M5 is fed from its own diode MTD
+   (W=10 L=2) at 5 uA from a PB half unit, at a quarter of the former current density, for
+   5 uA more quiescent current. It is now W=280 L=2 at 140 uA (see Margin at full load and
+   -40 C), and the input pair's larger VGS at that current leaves 78 mV over Vdsat at ss,
+   -40 C, VIN 2.47 V (block bench, commit 6562894), where the 80 uA tail had 114 mV.
 
 Mirror output at the ceiling
    The OTA output sits one follower VGS above the pass gate, so its distance under VIN is
@@ -147,11 +147,14 @@ Mirror output at the ceiling
    10 mA). The headroom therefore comes from four places, and the lag resistor pays for the
    capacitance:
 
-   - M3 and M4 at W=200 L=1.2, a Vdsat of 0.11 V at fs against 0.16 V;
+   - M3 and M4 at W=200 L=1.2, a Vdsat of 0.11 V at fs against 0.16 V at the 80 uA tail of
+     the time (about 0.14 V at the present 140 uA, scaled by the square root of the current,
+     not simulated);
    - MF at 500 um, about 40 mV less VGS at light load;
    - MRD, MCB, MSP and MSP2 at L=2, so the tracking sink keeps nearer its tenfold ratio at
      high VIN;
-   - RZ at 13 kohm, which lowers the crossover by about 10% and moves the OTO pole up.
+   - RZ lowered from 15 to 13 kohm, which lowered the crossover by about 10% and moved the
+     OTO pole up (RZ is now 9.1 kohm, see Margin at full load and -40 C).
 
    On the whole regulator (``signoff sim`` with the extracted core) VOUT at fs, 16 mA in and
    2 mA load went from 1.8559 to 1.8196 V. The least pm_ldo fell from 53.5 to 48.0 deg and
@@ -174,18 +177,25 @@ Output high at light load
    MFB feeds 2 uA from PB into the diode MFD, MFS takes 1/1000 of the pass current away from
    it, and MFL mirrors the rest a hundredfold from VOUT. That is about 250 uA with no load,
    and nothing above about 2 mA of load, so the quiescent current at 10 mA load stays within
-   the iq row (716 against 695 uA before, tt, 12 mA in). With no load it is 723 uA.
+   the iq row. With the present OTA it is 780.0 uA at 10 mA and 787.0 uA with no load (tt,
+   12 mA in, CI run of commit 6562894).
 
    On the whole regulator (``signoff sim``, extracted core, cells of commit 8a3cd19) fs with
-   no load gives 1.8205 and 1.8329 V at 4 and 16 mA, and dc prints the ratios of the pass
+   no load gave 1.8205 and 1.8329 V at 4 and 16 mA, and dc prints the ratios of the pass
    current to the tracking and sense replicas (design values 250 and 100) as 249.4 and 99.9
-   at tt, 228 and 96.3 at fs, and 273 and 103.6 at sf. At fs, 16 mA and no load the OTA
-   output still sits only 91 mV under VIN, against the 110 mV that the plan budgets, and VOUT
-   is 3 mV inside its limit, so that case stays in ``signoff/pending``. Three trials fell
-   short there. A 2 uA pull-up on PG, meant to lower the follower's current, let the operating
+   at tt, 228 and 96.3 at fs, and 273 and 103.6 at sf. Three trials to widen the room at fs
+   fell short. A 2 uA pull-up on PG, meant to lower the follower's current, let the operating
    point land with the pass off (VOUT 0 V) at tt, ff and ss. MF at 750 um gave 22 mV more
    headroom but 41.1 deg at ss, -40 C, 10 mA (block testbench). A 2.3 uA fictive reference
    gave 6 mV for 68 uA more quiescent current.
+
+   The OTA of Margin at full load and -40 C runs M3 and M4 at 1.75 times the current at the
+   same size, and fs with no load now fails the output row: VOUT reads 1.843 and 1.852 V at
+   12 and 16 mA in at 27 C, and 1.859 and 1.872 V at 105 C (``signoff sim`` dc at commit
+   6562894, see the document Crossed corners), while the OTA output sits 92 mV under VIN at
+   16 mA, 27 C, against the 110 mV that the plan budgets. A dead zone in the follower's
+   tracking sink mended fs but made the tracking loop regenerative at its turn-on edge. fs is
+   outside the sign-off corners, and the case stands in ``signoff/pending``.
 
 Tracking replica of four fingers
    Four fingers moved the pole at SNK up fourfold, and the block testbench at ss, -40 C,
@@ -222,6 +232,53 @@ Faster turn-off with the tail held off
    low, the pass gate crashed to 0 V, VIN fell to 1.34 V and RDY dropped. The cause was not
    traced, and the delay was taken out.
 
+Margin at full load and -40 C
+   At 10 mA load with 2.2 nF on VOUT the LDO's crossover sits at 17 to 19 MHz, where the OTA
+   output pole (RZ against MF's gate-drain and M4's drain capacitance) and the mirror pole sit.
+   Cold raises the gm of the input pair and of the pass device and moves the crossover up into
+   them, and high resistors raise RZ and lower the tail current. With an 80 uA tail, RZ of
+   13.9 kohm (simulated), 40 lag units and a 70 fF MIM from the mirror node to VSS,
+   ``stab_ldo`` gave 40.0 deg at tt, -40 C, 16 mA in, and 32.9 deg with fast_hot's ff
+   transistors, high resistors and capacitors at -40 C, 16 mA in, the least over 100 pF to
+   4.7 nF on VIN and 2.2 and 4.7 nF on VOUT. 100 pF on VIN cost 5 to 6 deg against 470 pF,
+   since VIN is soft at that frequency. The sign-off corners pair -40 C only with slow_cold,
+   where this margin is highest, so the row pm_ldo_full_load_cold runs every sign-off
+   corner's transistors and passives at -40 and 27 C, 12 and 16 mA in, 10 mA load.
+
+   Each attempt ran ``signoff sim`` stab_ldo on the whole regulator with the extracted core:
+
+   ===========================================  ====================  ========================
+   Attempt                                      Margin                Against it
+   ===========================================  ====================  ========================
+   1. RZ alone at 12.6 kohm                     45.3 deg at tt,       load step 46.7 mV,
+                                                -40 C, 16 mA          no-load dip 5.1 deg
+   2. The whole OTA 1.75 times in width and     38.6 deg              its capacitance grows
+      current                                                         with its current
+   3. A tail current that falls at cold         42.5 deg              under 45 deg
+      (emulated)
+   4. A dead zone in the follower's tracking    not judged            the tracking loop was
+      sink, for the fs crossing                                       regenerative at its
+                                                                      turn-on edge
+   5. The mirror-node MIM removed, the tail at  47.89 deg at          fs with no load over
+      140 uA, RZ 9.1 kohm, 52 lag units         fast_hot, -40 C,      its limit (see Output
+      (built)                                   16 mA                 high at light load)
+   ===========================================  ====================  ========================
+
+   For attempts 2 and 3 only the margin was recorded, not the case that gave it. In attempt 5
+   each change does one thing. The mirror-node MIM's injection lifted the loop gain near the
+   crossover with 100 pF on VIN, and without it the same case went from 32.9 to 38.9 deg, with
+   the load step and the no-load dip unchanged and pm_shunt's least at 50.5 against 51.0 deg.
+   The tail at 140 uA (M5 at 28 times MTD) in the same M1 to M4 raises their gm at the same
+   capacitance, and RZ at 9.1 kohm (L=8.2 um) holds the mid-band gain and moves the OTO pole
+   up. The lag capacitor at 52 units holds gm1 over CZ, which sets most of the load step, near
+   its old value. In the CI run of commit 6562894 the row reads 47.89 deg at that case,
+   pm_ldo_full_load 55.83 deg (46.48 deg in the CI run of commit e6dec20), pm_ldo 60.13 deg
+   (54.15), load_step 44.87 mV (43.86) and iq 786.99 uA (722.01). The cost is 65 uA more
+   quiescent current, a VIN collapse in the model at 0.5 mA of line (see Model records), and
+   the fs crossing with no load. ``us_margin`` now ramps the line to 17.5 mA, since with up to
+   1.1 mA of quiescent current at ff, low resistors, 105 C the shunt stopped at 15.94 mA and
+   the bench's 16 mA point was never reached.
+
 Two loops at 100 pF
 -------------------
 
@@ -236,9 +293,10 @@ through the input pair's gate-drain overlap and the soft-start switch. The shunt
 in turn peaks at 270 to 290 ohm near 7 MHz with 100 pF, which degenerates the pass device at
 the LDO's crossover.
 
-The LDO therefore has a 70 fF MIM from the mirror node to VSS, so that M4 injects a current that
-lets the OTA output follow VIN, two more feed-forward units that keep FB stiff, and a second
-tracking-sink unit that halves the follower's lag. More capacitance at SGA was tried first and
+The LDO therefore has two more feed-forward units that keep FB stiff, and a second tracking-sink
+unit that halves the follower's lag. A capacitor from the mirror node to VSS, which lets the OTA
+output follow VIN through M4, helped here as well, but it is not used, since it costs margin at
+full load (see LDO, Margin at full load and -40 C). More capacitance at SGA was tried first and
 made the shunt loop worse (38.9 to 30.8 deg at 4 mA, 2 mA load). Every combination of 2.2 and
 4.7 nF on the output with 100 pF to 4.7 nF on the input is run at each point, and the least
 margin over the 16 cases is the figure.
@@ -509,8 +567,8 @@ Flip-flops that change state with the clock held low
    0.5 us after the last clock edge of the burst, with CLK held low and EN, RDY and US steady.
    The step before the change was 200 ns, the step limit, so the predictor extrapolated the
    latches' nodes across a whole quiet stretch. Every bench that clocks the logic limits its
-   step to 50 ns (``share`` 20 ns, below), and ``make stepcheck`` compares each with a ten
-   times tighter limit.
+   step to 50 ns (``share`` and the slice's benches 20 ns, below), and ``make stepcheck``
+   compares each of the module's benches with a ten times tighter limit.
 
 Inner nodes with no path
    ``share`` at tt, -40 C then ended with both modules off in one sample, with two copies in
@@ -528,8 +586,9 @@ Whole logic settled into another state
    against at least ``chgtol``, 10 fC by default, and we estimate that a storage node of the
    kit's flip-flops holds 1 to 4 fC. ``chgtol=1e-15`` or a 20 ns step limit kept both
    modules on, while ``chgtol=3e-15`` switched both off. Either setting in every bench cost
-   the regulator's ``signoff run`` 36 to 51% more time, so ``share`` alone limits its step to
-   20 ns and ``make crossings`` runs dc at 20 ns too. No bench sets the tolerance. We take
+   the regulator's ``signoff run`` 36 to 51% more time, so only ``share`` and the slice's
+   benches limit their step to 20 ns, and ``make crossings`` runs dc at 20 ns too (see also
+   Four-module slice, Synchroniser upset at fast_hot). No bench sets the tolerance. We take
    these upsets to be numerical, because every tighter setting of the solver removed them, but
    the mechanism is not proven, and the failure at 3 fC shows that the margin is small. Such
    an upset switches a module off, so it fails a row and cannot pass one that should fail.
@@ -552,40 +611,43 @@ Clock edges
    each edge of the bench clock carried ten breakpoints. With plain 1 ns edges, a breakpoint at
    each end, the same run took 1480 points and 27% less CPU time, and VOUT, VIN, Iq, VOUT's
    peak and PASS_EN agreed to every printed digit. startup, loadstep and undershunt at tt gave
-   the figures of the step table below within 0.05% on the new clock (``signoff sim``, schematic
-   cells, the core extracted).
+   the same figures within 0.05% on both clocks (``signoff sim``, schematic cells, the core
+   extracted).
 
 Step convergence
    ``make stepcheck`` ran every transient bench at tt, 12 mA in, once with its own step limit
-   and once with a ten times tighter one (``signoff sim`` at commit e6dec20, extracted core,
+   and once with a ten times tighter one (``signoff sim`` at commit 6562894, extracted core,
    other cells schematic). The judged figures, own limit against the tighter one:
 
    ==========================  ==============================  ==============================
    Bench and point             Own step                        Ten times tighter
    ==========================  ==============================  ==============================
-   dc, no load                 VOUT 1.8120 V, Iq 722.01 uA     VOUT 1.8120 V, Iq 722.01 uA
-   dc, 10 mA                   VOUT 1.8069 V, Iq 715.59 uA     VOUT 1.8069 V, Iq 715.59 uA
-   dc, least VIN after EN      3.2601 V (10 mA)                3.2598 V
-   dc, VDDL swing, 10 mA       6.91 mV                         6.95 mV
-   loadstep                    34.401 mV, 0.47824 ohm          34.406 mV, 0.47824 ohm
-   startup, no load            38.050 us, peak 1.8120 V        38.050 us, peak 1.8120 V
-   startup, 10 mA              38.227 us, before EN 1.6 mV     38.227 us, before EN 1.6 mV
-   startup, 2 mA, 100 pF in    38.104 us                       38.104 us
-   undershunt                  0.47508 mA                      0.47530 mA
-   bias, 1 us ramp             1.688 us, peak 3.871 V          1.687 us, peak 3.890 V
-   bias, 1 ms ramp             VIN at RDY 2.291 V              VIN at RDY 2.317 V
-   shutdown, event 0           peak 3.971 V                    peak 3.970 V
-   shutdown, event 1           peak 3.570 V, tripped           peak 3.473 V, tripped
-   shutdown, event 2           peak 4.294 V, tripped           peak 4.291 V, tripped
+   dc, no load                 VOUT 1.8146 V, Iq 786.99 uA     VOUT 1.8146 V, Iq 786.99 uA
+   dc, 10 mA                   VOUT 1.8083 V, Iq 779.99 uA     VOUT 1.8083 V, Iq 779.99 uA
+   dc, least VIN after EN      3.2538 V (10 mA)                3.2535 V
+   dc, VDDL swing, 10 mA       7.17 mV                         7.21 mV
+   loadstep                    35.575 mV, 0.58563 ohm          35.578 mV, 0.58563 ohm
+   startup, no load            37.995 us, peak 1.8146 V        37.995 us, peak 1.8146 V
+   startup, 10 mA              38.193 us, before EN 1.6 mV     38.192 us, before EN 1.6 mV
+   startup, 2 mA, 100 pF in    38.055 us                       38.055 us
+   undershunt                  0.47537 mA                      0.47502 mA
+   bias, 1 us ramp             1.690 us, peak 3.871 V          1.688 us, peak 3.892 V
+   bias, 1 ms ramp             VIN at RDY 2.3145 V             VIN at RDY 2.3148 V
+   shutdown, event 0           peak 3.889 V                    peak 3.889 V
+   shutdown, event 1           peak 3.487 V, tripped           peak 3.477 V, tripped
+   shutdown, event 2           peak 4.159 V, tripped           peak 4.158 V, tripped
    ==========================  ==============================  ==============================
 
-   Every judged figure agrees within 0.1%, and the printed ones within 0.6%, but for the input
-   peaks of the fast events (19 mV on the 1 us bias ramp, 97 mV at the brown-out of event 1),
-   which stay far inside 5.5 V, and VIN at RDY's rise on the 1 ms ramp (26 mV, where VIN
-   moves slowly and RDY's threshold crossing decides).
+   Every judged figure agrees within 0.3%, most of them to every printed digit, and the
+   printed ones within 0.6%. The largest differences are the input peaks of the fast events,
+   21 mV on the 1 us bias ramp and 10 mV at the brown-out of event 1, which stay far inside
+   5.5 V, and VDDL's swing, by 0.04 mV.
 
    ``share`` ran its own 20 ns limit against 2 ns on samples 1 and 2 at tt, -40 C, in the same
-   stepcheck: 0.172463 and 1.20846% in both, with both outputs in band and both flags low.
+   stepcheck: 0.42818 and 1.26835% against 0.42820 and 1.26837%, with both outputs in band and
+   both flags low. ``power_good`` gave a rising threshold of 1.7154 V and 24.85 mV of
+   hysteresis with both limits. The slice's benches are not in ``make stepcheck`` (see
+   ``signoff/pending``, slice_step_proof).
 
 Device-voltage bound swamped by the logic
    After the SWM repair, ``make stress`` still read 5.3 to 6.6 V, between SWM and inner nodes
@@ -756,29 +818,40 @@ Module currents behind one VIN
    line current. We take this to be the supply of the sequencer and its clock buffer from
    VDDL0, which the module does not sense.
 
+Synchroniser upset at fast_hot
+   With a 50 ns step limit in ``slice_start``, the sequenced start at fast_hot, 48 mA, missed
+   slice_start_settle (65.4 us) and slice_start_held (67.2%) in the CI run of commit 083cf9f.
+   At the clock edge of 77.5 us PASS_EN of module 0 fell for one cycle with EN, RDY and US
+   steady and TRIPPED low, VOUT0 fell to 0.73 V, and the module came back at the next edge.
+   The same deck rerun to 90 us with a 20 ns step limit kept PASS_EN high throughout (8315
+   time points against 6151, 16.0 against 14.5 minutes), and so did the 50 ns deck with
+   ``chgtol=1e-15``. We take the upset to be numerical, as in ``share`` (see Simulation of the
+   logic with the transistors, Whole logic settled into another state), and ``slice_start``
+   limits its step to 20 ns, as ``slice_dc`` does.
+
 Slice run time
-   The slice's runs took, in CPU seconds from ngspice's own count, on a machine with 8 to 12
-   runs on its 8 cores for most of the time (``signoff sim``, commits faa9122 and cf28d49):
+   The slice's runs took, in CPU seconds from ngspice's own count, in the CI run of commit
+   6562894 (``make test`` in a clean clone, five runs of the regulator's configuration at once
+   beside the stress runs, with ``make crossings``, ``make stepcheck``, ``make datasheet`` and
+   ``make model-records`` on the same 8 cores for most of the time):
 
    ==================================  ==========  ==============
    Run                                 CPU (s)     Simulated
    ==================================  ==========  ==============
-   slice_start, 48 mA, tt              1765        123.5 us
-   slice_start, 48 mA, slow_cold       1872        103.5 us
-   slice_start, 48 mA, fast_hot        3222        148.5 us
-   slice_start, 16 mA, slow_cold       2255        99.5 us
-   slice_start, MODE 1, tt             731         45.5 us
-   slice_share, tt, five samples       544 to 830  40 us each
-   slice_share, slow_cold, five        716 to 728  40 us each
-   slice_line, three runs              582 each    40 us each
+   slice_start, 48 mA, tt              1368        123.5 us
+   slice_start, 48 mA, slow_cold       1400        103.5 us
+   slice_start, 48 mA, fast_hot        1826        148.5 us
+   slice_start, 16 mA, slow_cold       1340        99.5 us
+   slice_start, MODE 1, tt             525         45.5 us
+   slice_share, tt, five samples       357 to 403  40 us each
+   slice_share, slow_cold, five        347 to 391  40 us each
+   slice_line, three runs              247 to 255  40 us each
    ==================================  ==========  ==============
 
-   The slow_cold share runs are from commit 1cf9b52 with six runs on the machine. That is about
-   310 CPU-minutes in all, against the 150 that the plan allows. At commit 1cf9b52 with only
-   four runs on the machine, slice_line took 416 to 437 s a run and slice_start in MODE 1 at tt
-   708 s, with the same figures, which puts the whole set near 200 CPU-minutes. The four
-   modules' logic and the sequencer are about 5,100 of the slice's 6,200 transistors, and
-   every one of them is evaluated at every time point, clocked or not.
+   That is about 183 CPU-minutes in all, against the 150 that the plan allows. slice_start
+   runs at a 20 ns step limit (see Synchroniser upset at fast_hot). The four modules' logic and
+   the sequencer are about 5,100 of the slice's 6,200 transistors, and every one of them is
+   evaluated at every time point, clocked or not.
 
 Open
 ----
@@ -789,22 +862,21 @@ CI time
    in a clean clone at ``-j 5`` with three slice runs beside it (321 CPU-minutes). The CPU time
    of one run grows with the number of runs beside it: a dc run at tt takes 34 s alone, 58 s
    with eight runs on the machine and 99 s with twelve, so eight parallel runs give the work of
-   about five. The slice's benches then add about 200 CPU-minutes with four runs on the machine. The bench clock with
-   plain edges (see Clock edges) took about a quarter off every clocked run, and the runs that
-   remain are the locked rows' own (92 dc runs, 48 loop runs with an operating point for each
-   of their eight AC analyses, 20 share runs at a 20 ns step) and the 18 stress runs, which
-   repeat signoff's start-up, load-step and shutdown runs with every node saved.
+   about five. The bench clock with plain edges (see Clock edges) took about a quarter off
+   every clocked run, and the runs that remain are the rows' own (94 dc runs, 60 loop runs with
+   an operating point for each of their eight AC analyses, 20 share runs at a 20 ns step, 18
+   slice runs) and the 18 stress runs, which repeat signoff's start-up, load-step and shutdown
+   runs with every node saved.
 
-   ``make test`` now runs the stress runs beside the two signoff runs, three at a time on the
+   ``make test`` runs the stress runs beside the two signoff runs, three at a time on the
    cores that the regulator's five leave, and ``signoff/weave_shunt.toml`` lists the slice's
    rows ahead of its other rows, since signoff starts the runs of the locked rows first and then
-   those of the configuration in its order (in that run the dc runs of the locked rows started
-   first). The CI run of commit 4a5180e in a clean clone took 90.7 minutes of wall time and 487
-   CPU-minutes, with the combined-synchroniser sequencer (see Slice sequencer) and three of its
-   slice_start runs ended early, so a whole run with the sequencer now in place takes longer
-   still. The slice's runs that ended normally took, in ngspice's count with five to eight runs
-   on the machine: slice_start at tt 1397 s, in MODE 1 566 s; slice_share 490 to 538 s each
-   (ten); slice_line 389 to 409 s each (three).
+   those of the configuration in its order. The CI run of commit 6562894 in a clean clone took
+   83.3 minutes of wall time and 376 CPU-minutes (``time`` of ``.ci/run``), its regulator
+   spec check 4808 s, with ``make crossings``, ``make stepcheck``, ``make datasheet`` and
+   ``make model-records`` running beside it for most of that time, so its wall time alone is
+   not known. The slice's runs in it took about 183 CPU-minutes (see Four-module slice, Slice
+   run time).
 
 Memory of a slice run
    A run of the slice holds about 3.4 GB from its first microsecond on, against 573 MB for one
@@ -818,14 +890,16 @@ LDO margin at 10 mA load
    With the ten-finger pass replica the LDO's margin at 10 mA load fell from 50.05 deg (first
    cut) to 40.8 deg in ``stab_ldo`` at fast_hot, 16 mA, before the shunt cell's new returns and
    the drawn core were merged. On the merged cells it came back to 46.1 deg, after the ceiling
-   fix (see LDO) to 47.5 deg, and with the four-finger tracking replica it is 46.5 deg at
-   slow_cold, 16 mA (see LDO, Tracking replica of four fingers), so the row is met, thinly.
-   The cause of the loss against the first cut has not been found.
+   fix (see LDO) to 47.5 deg, and with the four-finger tracking replica to 46.5 deg at
+   slow_cold, 16 mA (see LDO, Tracking replica of four fingers). The cause of the loss
+   against the first cut has not been found. With the OTA of Margin at full load and -40 C
+   (see LDO) the row pm_ldo_full_load reads 55.8 deg at slow_cold, 16 mA, and
+   pm_ldo_full_load_cold 47.89 deg at fast_hot, -40 C, 16 mA (CI run of commit 6562894).
 
 LDO phase dip at no load
    With no load the LDO loop has two poles near 20 kHz, the OTA output against the lag
    capacitor and VOUT against its capacitor, and the lag zero near 170 kHz. Between them the
-   phase comes close to -180 deg while the loop gain is still 30 to 40 dB, so the loop is only
+   phase comes close to -180 deg while the loop gain is still 30 to 35 dB, so the loop is only
    conditionally stable there, and an OTA that saturates (a load release, the start of the
    soft start) drops its gain into that region. ``stab_ldo`` prints the least margin below
    crossover as pm_below_fc_deg, and the row pm_ldo_below_crossover asks for 30 deg at
@@ -845,25 +919,27 @@ LDO phase dip at no load
    3. As 2, with the lag resistor RZ at 18 kohm              31.0 deg        37.7 deg
    ========================================================  ==============  ==============
 
-   The built attempt 1 gives 7.2, 10.3 and 14.9 deg at 4, 12 and 16 mA in on the whole
-   regulator (``signoff sim`` stab_ldo at fast_hot, commit 8a3cd19, extracted core), and
-   15.4 deg at tt and 25.4 deg at slow_cold with 4 mA. A current sink adds almost no output
+   With the OTA of Margin at full load and -40 C (see LDO), the built attempt 1 gives 7.5,
+   10.8 and 15.1 deg at 4, 12 and 16 mA in at fast_hot on the whole regulator, and 14.6 deg
+   at tt and 23.8 deg at slow_cold with 4 mA (stab_ldo in the CI run of commit 6562894,
+   extracted core). Before that OTA it gave 7.2, 10.3 and 14.9 deg at fast_hot. A current sink adds almost no output
    conductance, so it moves the output pole little. Attempt 2 lowers the output resistance by
    the fictive current over VOUT less the reference diode's voltage, about 0.25 mS, which is
    still too little, and attempt 3 buys the no-load phase with the full-load margin, which then
    misses pm_ldo_full_load. A fix needs a lag zero that moves with the load, or a no-load output
    conductance of a few mS, and neither fits in the present LDO without a new compensation
    at full load. The margin at crossover itself rose with the fictive load, from 48.0 to
-   55.5 deg (pm_ldo, least over the corners). Note that a larger output capacitor moves the
+   55.5 deg, and it is 60.1 deg with the present OTA (pm_ldo, least over the corners). Note that a larger output capacitor moves the
    crossover toward the dip, so the datasheet limits VOUT's capacitor to 4.7 nF.
 
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C gave 0.07 to 5.90% in the CI
    run of commit 8fba76e (extracted core, 20 ns step), over the 4% stretch in sample 10 of
    each corner (5.29 and 5.90%). With the LDO of Output high at light load, whose sense replica
-   and fold are unchanged, the CI run of commit e6dec20 gives 0.17 to 4.29%, over 4% only in
-   sample 8 at slow_cold. That change was made for the light-load output and not aimed at the
-   share, and no attempt aimed at the stretch row has been run since. The block mismatch run
-   puts most of the spread in the pass replica (18.9 mV of 27.9 mV). Twenty fingers at 1:50
-   would cost about 100 uA at 10 mA load, and a 1:50 replica also needs a 2:1 fold in the drawn
-   core.
+   and fold are unchanged, the CI run of commit e6dec20 gave 0.17 to 4.29%, and with the OTA of
+   Margin at full load and -40 C the CI run of commit 6562894 gives 0.12 to 3.73%, within the
+   stretch (slow_cold, sample 10). Neither change was aimed at the share, and no attempt aimed
+   at the stretch row has been run, so the row is met with 0.27% to spare. The block mismatch
+   run puts most of the spread in the pass replica (18.9 mV of 27.9 mV). Twenty fingers at
+   1:50 would cost about 100 uA at 10 mA load, and a 1:50 replica also needs a 2:1 fold in the
+   drawn core.

@@ -144,13 +144,13 @@ those of ``signoff/weave_shunt.toml`` and ``signoff/shunt_core.toml``.
      - serious
      - VDDL has a 3 uA bleed, 18 pF of MIM and a 600 um follower, and moves by at most 11 mV.
        Flip-flops still changed state with no cause in long runs, so every bench integrates
-       with gear, limits its step to 50 ns where the logic is clocked (20 ns in ``share``)
-       and puts 1 Gohm from every node to ground (design notes, Simulation of the logic with
-       the transistors).
+       with gear, limits its step to 50 ns where the logic is clocked (20 ns in ``share`` and
+       the slice's benches) and puts 1 Gohm from every node to ground (design notes,
+       Simulation of the logic with the transistors).
      - ``dc`` prints vddl_min, vddl_max and vddl_swing_mv; ``make stepcheck`` reruns each
-       transient bench at tt with a ten times tighter step. Its last recorded run (commit
-       5505eab, design notes, Step convergence) predates the LDO change and the 20 ns step of
-       ``share``, and it has not been rerun since (DR29).
+       transient bench of one module at tt with a ten times tighter step (design notes, Step
+       convergence, commit 6562894). The slice's benches are not in it (slice_step_proof in
+       ``signoff/pending``).
    * - DR13
      - tt, -40 C, two modules on 20 mA: 11.2% in sample 9 of 10. The sense path's mismatch
        is about twice the plan's estimate.
@@ -301,9 +301,9 @@ sequencer. The fixes of DR19 to DR27, RV5 to RV10 are built. DR22 is missed and 
        Detector Modules, Section II).
      - ``dc`` rows at every corner with no load, printing the ceiling VIN less the OTA output
        and both replica ratios; ``make crossings`` at fs and sf with no load; the ldo block
-       bench printing both replica ratios at no load and 10 mA at each corner. At fs, 16 mA
-       the ceiling is 91 mV against the 110 mV budget (crossing_fs_ceiling in
-       ``signoff/pending``).
+       bench printing both replica ratios at no load and 10 mA at each corner. At fs with no
+       load VOUT is over its limit at 12 and 16 mA in, at 27 and 105 C (crossing_fs_ceiling
+       in ``signoff/pending``).
    * - DR20
      - ss, -40 C, high resistors and capacitors, 4 mA in, 2 mA load: the OTA winds up at its
        floor during the soft start, the tracking sink then pulls the pass gate to 0 V, VIN
@@ -463,3 +463,8 @@ sequencer. The fixes of DR19 to DR27, RV5 to RV10 are built. DR22 is missed and 
        sheet and via resistances and keeps it under 0.5 mV.
      - Not built. The ldo_pass and shunt configurations and the layout scripts that print the
        drops belong to the drawn power stages, which are not built yet.
+   * - C1
+     - ff, high R and C, -40 C, 16 mA, 10 mA load: LDO margin 32.9 deg.
+     - serious
+     - No mirror-node MIM; OTA tail 140 uA, RZ 9.1 kohm, 52 lag units.
+     - Row pm_ldo_full_load_cold, -40 and 27 C.

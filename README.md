@@ -28,92 +28,117 @@ triplicated latch switch the output off when the load takes too much of the line
 ## Results
 
 Every figure below comes from the `signoff run` that `.ci/run` made in a clean clone of commit
-e6dec20, which ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the regulator,
+6562894, which ended in SIGNOFF PASS for the drawn core and SIGNOFF OPEN for the regulator,
 whose one failing row stands in `signoff/pending`. The regulator's rows simulate the drawn core
 as extracted from its layout (Magic, capacitance only) and the other cells as schematics, over
 the tt, slow_cold and fast_hot corners and the fixed-seed mismatch samples that each row asks
 for. signoff's own table calls such runs "on the schematic", since most cells are. The model
 row compares the real-number model, with parameters from block runs at each corner, against
 the transistors at 12 mA. The logic rows come from Icarus runs of the RTL inside the model, and
-the flow rows from the stock OpenROAD flow's routed netlist. The rows after the flow's hold
-slack are the project's own, and the last two are the stretch rows.
+the flow rows from the stock OpenROAD flow's routed netlist. The rows up to the flow's hold
+slack are the specification's, the next two its stretch rows, which gate nothing, and the rest
+are the project's own: the four-module slice, the shutdown, start-up and comparator rows, the
+upset run, the power-up peaks and dips, the LDO's margin at -40 and 27 C, its margin below
+crossover, the power-good cell and the slice's sequencer.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output, 12 mA input, 0 and 10 mA load | at least 1.764, at most 1.836 | 1.812 | V | slow_cold iin=0.012 iload=0.0 | 1.8031 | 1.812 | met |
-| Output, 4 mA input, 2 mA load | at least 1.764, at most 1.836 | 1.8103 | V | slow_cold iin=0.004 iload=0.002 | 1.8076 | 1.8103 | met |
-| Output, 12 mA input, 0 and 10 mA load, mismatch | at least 1.764, at most 1.836 | 1.8163 | V | slow_cold iin=0.012 iload=0.0 sample 6 | 1.7946 | 1.8163 | met |
-| Output, 4 mA input, 2 mA load, mismatch | at least 1.764, at most 1.836 | 1.8147 | V | slow_cold iin=0.004 iload=0.002 sample 6 | 1.8002 | 1.8147 | met |
-| Main function: output at 12 mA input, 5 mA load, typical | | | | | | | pass: 1.80886 V (at least 1.764, at most 1.836) at tt iin=0.012 iload=0.005 |
-| Main function: output at the input-current extremes | at least 1.764, at most 1.836 | 1.8124 | V | tt iin=0.016 iload=0.0 | 1.8076 | 1.8124 | met |
-| Input voltage against 2.2 V + 100 ohm x Iin, typical | at least -5, at most 5 | -1.4467 | % | tt iin=0.016 iload=0.002 | -1.4467 | -1.3582 | met |
-| Current besides load and shunt, 12 mA input | at most 800 | 722.01 | uA | tt iin=0.012 iload=0.0 | 715.59 | 722.01 | met |
-| Shunt loop phase margin, 100 pF to 4.7 nF input | at least 45 | 51.015 | deg | fast_hot iin=0.016 iload=0.002 | 51.015 | 57.748 | met |
-| Shunt loop phase margin, 10 mA load | at least 45 | 50.993 | deg | slow_cold iin=0.012 iload=0.01 | 50.993 | 54.998 | met |
-| LDO loop phase margin, 2.2 to 4.7 nF output | at least 45 | 54.147 | deg | slow_cold iin=0.016 iload=0.002 | 54.147 | 68.502 | met |
-| LDO loop phase margin, 10 mA load | at least 45 | 46.475 | deg | slow_cold iin=0.016 iload=0.01 | 46.475 | 51.541 | met |
-| Output deviation, 1 to 9 mA load step, 1 us edges | at most 50 | 43.855 | mV | fast_hot | 26.027 | 43.855 | met |
-| Output within 2% after input ramp and enable at 20 us | at most 50 | 45.55 | us | fast_hot iload=0.01 | 32.944 | 45.55 | met |
-| Bias start-up after the input passes 2.4 V | at most 10 | 2.5506 | us | fast_hot ramp=1e-06 | 0 | 2.5506 | met |
-| Current share, two modules on 20 mA, -40 C | at most 8 | 4.2898 | % | slow_cold temp=-40 sample 8 | 0.17246 | 4.2898 | met |
-| Under-shunt flag trip point | at least 0.3, at most 0.7 | 0.3771 | mA | fast_hot iin=0.016 | 0.3771 | 0.6177 | met |
-| Model input voltage at 12 mA against the transistors | at least -2, at most 2 | -0.0376 | % | fast_hot | -0.0376 | 0.0133 | met |
-| Logic self-checking bench around the model | | | | | | | pass: 0 (at most 0) at tt |
-| Unknown logic outputs after reset in Icarus | | | | | | | pass: 0 (at most 0) at tt |
-| Routing violations of the logic block | | | | | | | pass: 0 (at most 0) at tt |
-| Worst setup slack, slow and fast corners, 5% derate | | | | | | | pass: 86.1257 ns (at least 0) at tt |
-| Worst hold slack, slow and fast corners, 5% derate | | | | | | | pass: 0.2033 ns (at least 0) at tt |
-| Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF | at most 5.5 | 5.3373 | V | fast_hot event=2 iin=0.016 | 3.6392 | 5.3373 | met |
-| Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out | at most 50 | 44.868 | us | fast_hot cinput=1e-10 iin=0.004 iload=0.002 | 32.475 | 44.868 | met |
-| Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA | at least 150 | 295.76 | mV | slow_cold | 295.76 | 316.15 | met |
-| Gate-level upset run on the routed netlist: failed checks as each tripped-state copy is upset in turn | | | | | | | pass: 0 (at most 0) at tt |
-| Tripped-state flip-flops in the routed netlist | | | | | | | pass: 3 (at least 3) at tt |
-| Output peak from power-up to settled DC | at most 1.9 | 1.8124 | V | tt iin=0.016 iload=0.0 | 1.8089 | 1.8124 | met |
-| Output peak from power-up, 12 mA input, 0 and 10 mA load, mismatch | at most 1.9 | 1.8163 | V | slow_cold iin=0.012 iload=0.0 sample 6 | 1.7994 | 1.8163 | met |
-| Output peak from power-up, 4 mA input, 2 mA load, mismatch | at most 1.9 | 1.8147 | V | slow_cold iin=0.004 iload=0.002 sample 6 | 1.8032 | 1.8147 | met |
-| Output peak in the start-up run | at most 1.9 | 1.812 | V | tt iload=0.0 | 1.8058 | 1.812 | met |
-| Least input voltage after enable, power-up to settled DC | at least 2.2 | 2.4256 | V | slow_cold iin=0.004 iload=0.002 | 2.4256 | 4.0328 | met |
-| Least input voltage after enable, 12 mA input, 0 and 10 mA load, mismatch | at least 2.2 | 2.9988 | V | slow_cold iin=0.012 iload=0.01 sample 8 | 2.9988 | 3.6007 | met |
-| Least input voltage after enable, 4 mA input, 2 mA load, mismatch | at least 2.2 | 2.3859 | V | slow_cold iin=0.004 iload=0.002 sample 8 | 2.3859 | 2.6361 | met |
-| Least input voltage after enable in the start-up run | at least 2.2 | 3.0367 | V | slow_cold iload=0.01 | 3.0367 | 3.556 | met |
-| Output before enable in the start-up run | at most 0.1 | 0.00578 | V | fast_hot iload=0.0 | 0.0014096 | 0.00578 | met |
-| LDO loop, least phase margin below crossover wherever the loop gain is above 0 dB, no load | at least 30 | 7.2469 | deg | fast_hot iin=0.004 iload=0.0 | 7.2469 | 14.892 | missed, pending |
-| DC output resistance, 1 to 9 mA | at most 1 | 0.47824 | ohm | tt | 0.24923 | 0.47824 | met, stretch |
-| Current share, stretch | at most 4 | 4.2898 | % | slow_cold temp=-40 sample 8 | 0.17246 | 4.2898 | missed, stretch |
+| Output, 12 mA input, 0 and 10 mA load | at least 1.764, at most 1.836 | 1.8146 | V | tt iin=0.012 iload=0.0 | 1.8055 | 1.8146 | met on the schematic |
+| Output, 4 mA input, 2 mA load | at least 1.764, at most 1.836 | 1.8124 | V | slow_cold iin=0.004 iload=0.002 | 1.8102 | 1.8124 | met on the schematic |
+| Output, 12 mA input, 0 and 10 mA load, mismatch | at least 1.764, at most 1.836 | 1.8192 | V | tt iin=0.012 iload=0.0 sample 7 | 1.8009 | 1.8192 | met on the schematic |
+| Output, 4 mA input, 2 mA load, mismatch | at least 1.764, at most 1.836 | 1.8169 | V | slow_cold iin=0.004 iload=0.002 sample 7 | 1.8065 | 1.8169 | met on the schematic |
+| Main function: output at 12 mA input, 5 mA load, typical | at least 1.764, at most 1.836 | 1.8107 | V | tt iin=0.012 iload=0.005 | 1.8107 | 1.8107 | met on the schematic |
+| Main function: output at the input-current extremes | at least 1.764, at most 1.836 | 1.8151 | V | tt iin=0.016 iload=0.0 | 1.8102 | 1.8151 | met on the schematic |
+| Input voltage against 2.2 V + 100 ohm x Iin, typical | at least -5, at most 5 | -1.6158 | % | tt iin=0.016 iload=0.002 | -1.6158 | -1.5912 | met on the schematic |
+| Current besides load and shunt, 12 mA input | at most 800 | 786.99 | uA | tt iin=0.012 iload=0.0 | 779.99 | 786.99 | met on the schematic |
+| Shunt loop phase margin, 100 pF to 4.7 nF input | at least 45 | 50.5 | deg | slow_cold iin=0.004 iload=0.002 | 50.5 | 57.873 | met on the schematic |
+| Shunt loop phase margin, 10 mA load | at least 45 | 49.806 | deg | slow_cold iin=0.012 iload=0.01 | 49.806 | 54.084 | met on the schematic |
+| LDO loop phase margin, 2.2 to 4.7 nF output | at least 45 | 60.13 | deg | slow_cold iin=0.004 iload=0.002 | 60.13 | 67.743 | met on the schematic |
+| LDO loop phase margin, 10 mA load | at least 45 | 55.831 | deg | slow_cold iin=0.016 iload=0.01 | 55.831 | 63.207 | met on the schematic |
+| Output deviation, 1 to 9 mA load step, 1 us edges | at most 50 | 44.874 | mV | fast_hot | 27.395 | 44.874 | met on the schematic |
+| Output within 2% after input ramp and enable at 20 us | at most 50 | 44.977 | us | fast_hot iload=0.01 | 32.909 | 44.977 | met on the schematic |
+| Bias start-up after the input passes 2.4 V | at most 10 | 2.5509 | us | fast_hot ramp=1e-06 | 0 | 2.5509 | met on the schematic |
+| Current share, two modules on 20 mA, -40 C | at most 8 | 3.7342 | % | slow_cold temp=-40 sample 10 | 0.121 | 3.7342 | met on the schematic |
+| Under-shunt flag trip point | at least 0.3, at most 0.7 | 0.37711 | mA | fast_hot iin=0.016 | 0.37711 | 0.61782 | met on the schematic |
+| Model input voltage at 12 mA against the transistors | at least -2, at most 2 | -0.0289 | % | fast_hot | -0.0289 | 0.0251 | met on the schematic |
+| Logic self-checking bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown logic outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the logic block | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 | 86.126 | ns | tt | 86.126 | 86.126 | met |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2033 | ns | tt | 0.2033 | 0.2033 | met |
+| DC output resistance, 1 to 9 mA | at most 1 | 0.58563 | ohm | tt | 0.4763 | 0.58563 | met on the schematic (stretch) |
+| Current share, stretch | at most 4 | 3.7342 | % | slow_cold temp=-40 sample 10 | 0.121 | 3.7342 | met on the schematic (stretch) |
+| Slice, sequenced start at 48 mA, loads 8, 5, 2 and 0 mA: each domain within 2% after its own enable | at most 50 | 25.932 | us | fast_hot iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 13.498 | 25.932 | met on the schematic |
+| Slice, sequenced start at 48 mA: enables out of order or ahead of the previous domain's power good | at most 0 | 0 |  | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 0 | 0 | met on the schematic |
+| Slice, sequenced start at 48 mA: deviation of the domains already up while a later one starts | at most 2 | 0.75458 | % | slow_cold iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 0.69314 | 0.75458 | met on the schematic |
+| Slice, sequenced start at 48 mA: input peak | at most 5.5 | 3.5961 | V | fast_hot iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 3.3629 | 3.5961 | met on the schematic |
+| Slice, sequenced start at 48 mA: DONE at the end, 1 when high | at least 1 | 1 |  | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 1 | 1 | met on the schematic |
+| Slice, sequenced start at 48 mA: FAULT at the end, 1 when high | at most 0 | 0 |  | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=0 | 0 | 0 | met on the schematic |
+| Slice, sequenced start at 16 mA, 2 mA on each domain: each domain within 2% after its own enable | at most 50 | 12.935 | us | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 12.935 | 12.935 | met on the schematic |
+| Slice, sequenced start at 16 mA: enables out of order or ahead of the previous domain's power good | at most 0 | 0 |  | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 0 | 0 | met on the schematic |
+| Slice, sequenced start at 16 mA: deviation of the domains already up while a later one starts | at most 2 | 0.72649 | % | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 0.72649 | 0.72649 | met on the schematic |
+| Slice, sequenced start at 16 mA: input peak | at most 5.5 | 3.3788 | V | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 3.3788 | 3.3788 | met on the schematic |
+| Slice, sequenced start at 16 mA: DONE at the end, 1 when high | at least 1 | 1 |  | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 1 | 1 | met on the schematic |
+| Slice, sequenced start at 16 mA: FAULT at the end, 1 when high | at most 0 | 0 |  | slow_cold iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=0 | 0 | 0 | met on the schematic |
+| Slice, every domain enabled at once (MODE 1) at 48 mA: worst domain's deviation at the end | at most 2 | 0.80978 | % | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=1 | 0.80978 | 0.80978 | met on the schematic |
+| Slice, every domain enabled at once (MODE 1) at 48 mA: modules tripped at the end | at most 0 | 0 |  | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=1 | 0 | 0 | met on the schematic |
+| Slice, every domain enabled at once (MODE 1) at 48 mA: input peak | at most 5.5 | 3.3629 | V | tt iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=1 | 3.3629 | 3.3629 | met on the schematic |
+| Slice current share, four modules on 48 mA, loads 8, 5, 2 and 0 mA, -40 C | at most 8 | 3.7399 | % | slow_cold iline=0.048 iload0=0.008 iload1=0.005 iload2=0.002 iload3=0.0 mode=1 temp=-40 sample 4 | 1.4321 | 3.7399 | met on the schematic |
+| Slice input voltage against 2.2 V + 25 ohm x Iline, 2 mA on each domain, typical | at least -5, at most 5 | -1.5778 | % | tt iline=0.016 iload0=0.002 iload1=0.002 iload2=0.002 iload3=0.002 mode=1 | -1.5778 | -1.5619 | met on the schematic |
+| Input peak as the pass turns off under load, by EN, a brown-out trip or a persistent under-shunt trip, 16 mA input, 100 pF | at most 5.5 | 5.1532 | V | fast_hot event=2 iin=0.016 | 3.632 | 5.1532 | met on the schematic |
+| Output within 2% after enable at 20 us, 4 mA input, 2 mA load, 100 pF in, 4.7 nF out | at most 50 | 44.286 | us | fast_hot cinput=1e-10 iin=0.004 iload=0.002 | 32.448 | 44.286 | met on the schematic |
+| Under-shunt comparator margin of RUS over VREF above the trip, shunt current up to 16 mA | at least 150 | 297.18 | mV | slow_cold | 297.18 | 316.03 | met on the schematic |
+| Gate-level upset run on the routed netlist: failed checks as each tripped-state copy is upset in turn | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Tripped-state flip-flops in the routed netlist | at least 3 | 3 |  | tt | 3 | 3 | met |
+| Output peak from power-up to settled DC | at most 1.9 | 1.8151 | V | tt iin=0.016 iload=0.0 | 1.811 | 1.8151 | met on the schematic |
+| Output peak from power-up, 12 mA input, 0 and 10 mA load, mismatch | at most 1.9 | 1.8192 | V | tt iin=0.012 iload=0.0 sample 7 | 1.8043 | 1.8192 | met on the schematic |
+| Output peak from power-up, 4 mA input, 2 mA load, mismatch | at most 1.9 | 1.8169 | V | slow_cold iin=0.004 iload=0.002 sample 7 | 1.8083 | 1.8169 | met on the schematic |
+| Output peak in the start-up run | at most 1.9 | 1.8146 | V | tt iload=0.0 | 1.8072 | 1.8146 | met on the schematic |
+| Least input voltage after enable, power-up to settled DC | at least 2.2 | 2.4191 | V | slow_cold iin=0.004 iload=0.002 | 2.4191 | 4.0264 | met on the schematic |
+| Least input voltage after enable, 12 mA input, 0 and 10 mA load, mismatch | at least 2.2 | 3.0092 | V | slow_cold iin=0.012 iload=0.01 sample 7 | 3.0092 | 3.5902 | met on the schematic |
+| Least input voltage after enable, 4 mA input, 2 mA load, mismatch | at least 2.2 | 2.4067 | V | slow_cold iin=0.004 iload=0.002 sample 3 | 2.4067 | 2.6367 | met on the schematic |
+| Least input voltage after enable in the start-up run | at least 2.2 | 3.0305 | V | slow_cold iload=0.01 | 3.0305 | 3.5499 | met on the schematic |
+| Output before enable in the start-up run | at most 0.1 | 0.0057777 | V | fast_hot iload=0.0 | 0.0014095 | 0.0057777 | met on the schematic |
+| LDO loop phase margin, 10 mA load, at -40 and 27 C | at least 45 | 47.893 | deg | fast_hot iin=0.016 iload=0.01 temp=-40 | 47.893 | 67.57 | met on the schematic |
+| LDO loop, least phase margin below crossover wherever the loop gain is above 0 dB, no load | at least 30 | 7.537 | deg | fast_hot iin=0.004 iload=0.0 | 7.537 | 15.067 | missed on the schematic |
+| Power-good rising threshold, VOUT ramped at 1 mV/us, mismatch | at least 1.69, at most 1.73 | 1.7205 | V | fast_hot sample 3 | 1.7093 | 1.7205 | met on the schematic |
+| Power-good rising threshold under the output's lower limit, mismatch | at most 1.764 | 1.7205 | V | fast_hot sample 3 | 1.7093 | 1.7205 | met on the schematic |
+| Power-good hysteresis, rising less falling threshold, mismatch | at least 10, at most 40 | 26.874 | mV | fast_hot sample 6 | 23.513 | 26.874 | met on the schematic |
+| PG with PASS_EN low and VOUT at 1.8 V, mismatch | at least -0.1, at most 0.1 | 0.00019564 | V | fast_hot sample 3 | 4.1143e-09 | 0.00019564 | met on the schematic |
+| Sequencer self-checking bench around four models | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Unknown sequencer and model outputs after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing violations of the slice sequencer | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack of the slice sequencer, slow and fast corners, 5% derate | at least 0 | 88.423 | ns | tt | 88.423 | 88.423 | met |
+| Worst hold slack of the slice sequencer, slow and fast corners, 5% derate | at least 0 | 0.2051 | ns | tt | 0.2051 | 0.2051 | met |
 
 The drawn core (`signoff/shunt_core.toml`, kind analog) is clean in KLayout's DRC deck and in
 Magic's full rules, matches its schematic in netgen, and meets its own rows, all extracted:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Sense node X against VOFS, shunt loop closed around the core | at least -20, at most 20 | -0.85324 | mV | fast_hot iin=0.004 | -0.85324 | 0.058011 | met |
-| Input voltage against 2.2 V + 100 ohm x Iin, shunt loop closed around the core, typical | at least -5, at most 5 | -1.4243 | % | tt iin=0.016 | -1.4243 | -1.3382 | met |
+| Sense node X against VOFS, shunt loop closed around the core | at least -20, at most 20 | -0.88651 | mV | fast_hot iin=0.004 | -0.88651 | 0.060543 | met |
+| Input voltage against 2.2 V + 100 ohm x Iin, shunt loop closed around the core, typical | at least -5, at most 5 | -1.5936 | % | tt iin=0.016 | -1.5936 | -1.5714 | met |
 
 One row is missed. With no load the LDO loop is only conditionally stable: below its crossover
-the phase comes within 7.2 deg of -180 deg at fast_hot, 4 mA in, where the row asks for 30 deg.
+the phase comes within 7.5 deg of -180 deg at fast_hot, 4 mA in, where the row asks for 30 deg.
 Three attempts are recorded in the design notes (LDO phase dip at no load), and the row stands
-in `signoff/pending` with that figure. The stretch row of the current share is missed in one
-sample of twenty (4.29% against 4%). signoff's fault check catches the six planted faults: the
-clamp gate on VSS (us_margin), the open chain in the shunt's sense replica (input_iv_tt, and a
-second entry that sees the model's shunt ratio move out of 95 to 105), the merged copies of the
-tripped state (an own test), and in the core the swapped plates of a compensation capacitor
-(lvs) and a sense fold drawn and netlisted at 2:6 (core_vin_line). `make stress` keeps every
-5 V device within 5.5 V at the three corners, worst 5.36 V at fast_hot in shutdown event 2. The
-CI run took 92 minutes on 8 cores while `make stepcheck`, `make crossings` and `make datasheet`
-ran beside it, and it has not been timed alone.
-
-Since that run the module has gained a power-good cell with PG, RDY and VDDL as ports, the
-bench clock has plain 1 ns edges, shutdown event 2 counts only a trip after blanking, and the
-four-module slice with its sequencer is built. Their rows, with the runs that made each figure,
-are in the datasheet's section Power good, sequencer and slice. Every one of them is met, in
-``signoff sim`` and ``signoff run`` runs named there rather than in one CI run, and a whole CI
-run takes more than the 45 minutes it should (design notes, CI time).
+in `signoff/pending` with that figure. Both stretch rows are met. signoff's fault check catches
+the eight planted faults: the clamp gate on VSS (us_margin), the open chain in the shunt's sense
+replica (input_iv_tt, and a second entry that sees the model's shunt ratio move out of 95 to
+105), the merged copies of the tripped state (an own test), the power-good hysteresis inverted
+(pg_hysteresis), a sequencer that steps from an unsynchronised pin (slice_logic_bench), and in
+the core the swapped plates of a compensation capacitor (lvs) and a sense fold drawn and
+netlisted at 2:6 (core_vin_line). `make stress` keeps every 5 V device within 5.5 V at the
+three corners, worst 5.09 V at fast_hot in shutdown event 2. The CI run took 83 minutes of wall
+time on 8 cores and 376 CPU-minutes, while `make crossings`, `make stepcheck`, `make datasheet`
+and `make model-records` ran beside it, so it was not timed alone, and a whole CI run takes
+more than the 45 minutes it should (design notes, CI time).
 
 `signoff/pending` also lists what is not finished (the step proof of the slice's benches, the
-drawn power stages, the CI time and the slice's CPU time) and one crossed corner, fs at 16 mA with no load, where VOUT is 3 mV inside its limit
-and the OTA output sits 91 mV under VIN against a 110 mV budget. The crossed corners are in
-`doc/crossings.rst`, the design notes in `doc/design_notes.rst` and the review table in
-`doc/design_review.rst`.
+drawn power stages, the CI time and the slice's CPU time) and one crossed corner: fs with no
+load, outside the sign-off corners, where VOUT is above its limit at 12 and 16 mA in (1.852 V
+at 16 mA, 27 C). The crossed corners are in `doc/crossings.rst`, the design notes in
+`doc/design_notes.rst` and the review table in `doc/design_review.rst`.
 
 The datasheet for designers who integrate the macro, with its plots, the output noise and the
 model's parameters, is `doc/datasheet.rst`.
@@ -122,7 +147,7 @@ model's parameters, is `doc/datasheet.rst`.
 
 | Port | Direction | Function |
 |---|---|---|
-| VIN | power in | current-fed input, 2.47 to 4.06 V over the sign-off corners and mismatch samples at 4 to 16 mA |
+| VIN | power in | current-fed input, 2.47 to 4.05 V over the sign-off corners and mismatch samples at 4 to 16 mA |
 | VOUT | power out | 1.8 V, 0 to 10 mA |
 | VSS | ground | bias, amplifiers, sense, replica and logic return |
 | VSSP | ground | shunt device return, joined to VSS outside the macro |
