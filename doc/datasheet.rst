@@ -91,9 +91,9 @@ VDDL          output     1.3 to 1.8 V  the macro's logic supply, brought out for
 ============  =========  ============  ==============================================
 
 VDDL is the macro's own logic supply, taken from VIN by a follower. In the dc bench at 4 mA in
-and 2 mA load it sits near 1.42 V at slow_cold, 1.59 V at tt and 1.78 V at fast_hot (Design
-notes, VDDL edges), so US, TRIPPED, PG and RDY must be level-shifted or read by a comparator where the
-chip's logic runs at 1.8 V. VDDL can feed only a small load, such as the slice's sequencer.
+and 2 mA load it sits near 1.40 V at slow_cold, 1.55 V at tt and 1.73 V at fast_hot (CI run of
+commit 6562894; design notes, VDDL edges), so US, TRIPPED, PG and RDY must be level-shifted or
+read by a comparator where the chip's logic runs at 1.8 V. VDDL can feed only a small load, such as the slice's sequencer.
 
 Operating conditions
 --------------------
