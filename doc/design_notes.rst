@@ -874,9 +874,11 @@ CI time
    those of the configuration in its order. The CI run of commit 6562894 in a clean clone took
    83.3 minutes of wall time and 376 CPU-minutes (``time`` of ``.ci/run``), its regulator
    spec check 4808 s, with ``make crossings``, ``make stepcheck``, ``make datasheet`` and
-   ``make model-records`` running beside it for most of that time, so its wall time alone is
-   not known. The slice's runs in it took about 183 CPU-minutes (see Four-module slice, Slice
-   run time).
+   ``make model-records`` running beside it for most of that time. The slice's runs in it took
+   about 183 CPU-minutes (see Four-module slice, Slice run time). The CI run of commit
+   685442f, which changes only documents against 6562894 and gave the same tables, ran alone
+   on the machine in a clean clone: 77.8 minutes of wall time, 401 CPU-minutes, its regulator
+   spec check 4489 s, and about 209 CPU-minutes in the slice's runs.
 
 Memory of a slice run
    A run of the slice holds about 3.4 GB from its first microsecond on, against 573 MB for one

@@ -131,8 +131,9 @@ the core the swapped plates of a compensation capacitor (lvs) and a sense fold d
 netlisted at 2:6 (core_vin_line). `make stress` keeps every 5 V device within 5.5 V at the
 three corners, worst 5.09 V at fast_hot in shutdown event 2. The CI run took 83 minutes of wall
 time on 8 cores and 376 CPU-minutes, while `make crossings`, `make stepcheck`, `make datasheet`
-and `make model-records` ran beside it, so it was not timed alone, and a whole CI run takes
-more than the 45 minutes it should (design notes, CI time).
+and `make model-records` ran beside it. The CI run of commit 685442f, which changes only
+documents and gave the same tables, took 78 minutes alone on the machine, more than the 45
+minutes that a whole CI run should take (design notes, CI time).
 
 `signoff/pending` also lists what is not finished (the step proof of the slice's benches, the
 drawn power stages, the CI time and the slice's CPU time) and one crossed corner: fs with no
