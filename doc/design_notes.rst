@@ -868,17 +868,17 @@ CI time
    slice runs) and the 18 stress runs, which repeat signoff's start-up, load-step and shutdown
    runs with every node saved.
 
-   ``make test`` runs the stress runs beside the two signoff runs, three at a time on the
-   cores that the regulator's five leave, and ``signoff/weave_shunt.toml`` lists the slice's
-   rows ahead of its other rows, since signoff starts the runs of the locked rows first and then
+   ``make test`` runs the stress runs beside the two signoff runs, three at a time on the cores
+   that the regulator's five leave, and ``signoff/weave_shunt.toml`` lists the slice's rows
+   ahead of its other rows, since signoff starts the runs of the locked rows first and then
    those of the configuration in its order. The CI run of commit 6562894 in a clean clone took
-   83.3 minutes of wall time and 376 CPU-minutes (``time`` of ``.ci/run``), its regulator
-   spec check 4808 s, with ``make crossings``, ``make stepcheck``, ``make datasheet`` and
-   ``make model-records`` running beside it for most of that time. The slice's runs in it took
-   about 183 CPU-minutes (see Four-module slice, Slice run time). The CI run of commit
-   685442f, which changes only documents against 6562894 and gave the same tables, ran alone
-   on the machine in a clean clone: 77.8 minutes of wall time, 401 CPU-minutes, its regulator
-   spec check 4489 s, and about 209 CPU-minutes in the slice's runs.
+   83.3 minutes of wall time and 376 CPU-minutes (``time`` of ``.ci/run``), its regulator spec
+   check 4808 s, with ``make crossings``, ``make stepcheck``, ``make datasheet`` and
+   ``make model-records`` running beside it for most of that time (its slice runs are in
+   Four-module slice, Slice run time). The CI run of commit 685442f, which changes only documents against
+   6562894 and gave the same tables, ran alone on the machine in a clean clone: 77.8 minutes of
+   wall time, 401 CPU-minutes, its regulator spec check 4489 s, and about 209 CPU-minutes in
+   the slice's runs.
 
 Memory of a slice run
    A run of the slice holds about 3.4 GB from its first microsecond on, against 573 MB for one
@@ -894,9 +894,8 @@ LDO margin at 10 mA load
    the drawn core were merged. On the merged cells it came back to 46.1 deg, after the ceiling
    fix (see LDO) to 47.5 deg, and with the four-finger tracking replica to 46.5 deg at
    slow_cold, 16 mA (see LDO, Tracking replica of four fingers). The cause of the loss
-   against the first cut has not been found. With the OTA of Margin at full load and -40 C
-   (see LDO) the row pm_ldo_full_load reads 55.8 deg at slow_cold, 16 mA, and
-   pm_ldo_full_load_cold 47.89 deg at fast_hot, -40 C, 16 mA (CI run of commit 6562894).
+   against the first cut has not been found. The OTA of Margin at full load and -40 C (see
+   LDO) gives the row its present room, with the figures given there.
 
 LDO phase dip at no load
    With no load the LDO loop has two poles near 20 kHz, the OTA output against the lag
@@ -921,18 +920,19 @@ LDO phase dip at no load
    3. As 2, with the lag resistor RZ at 18 kohm              31.0 deg        37.7 deg
    ========================================================  ==============  ==============
 
-   With the OTA of Margin at full load and -40 C (see LDO), the built attempt 1 gives 7.5,
-   10.8 and 15.1 deg at 4, 12 and 16 mA in at fast_hot on the whole regulator, and 14.6 deg
-   at tt and 23.8 deg at slow_cold with 4 mA (stab_ldo in the CI run of commit 6562894,
-   extracted core). Before that OTA it gave 7.2, 10.3 and 14.9 deg at fast_hot. A current sink adds almost no output
-   conductance, so it moves the output pole little. Attempt 2 lowers the output resistance by
-   the fictive current over VOUT less the reference diode's voltage, about 0.25 mS, which is
-   still too little, and attempt 3 buys the no-load phase with the full-load margin, which then
-   misses pm_ldo_full_load. A fix needs a lag zero that moves with the load, or a no-load output
-   conductance of a few mS, and neither fits in the present LDO without a new compensation
-   at full load. The margin at crossover itself rose with the fictive load, from 48.0 to
-   55.5 deg, and it is 60.1 deg with the present OTA (pm_ldo, least over the corners). Note that a larger output capacitor moves the
-   crossover toward the dip, so the datasheet limits VOUT's capacitor to 4.7 nF.
+   With the OTA of Margin at full load and -40 C (see LDO), the built attempt 1 gives 7.5, 10.8
+   and 15.1 deg at 4, 12 and 16 mA in at fast_hot on the whole regulator, and 14.6 deg at tt
+   and 23.8 deg at slow_cold with 4 mA (stab_ldo in the CI run of commit 6562894, extracted
+   core). Before that OTA it gave 7.2, 10.3 and 14.9 deg at fast_hot. A current sink adds
+   almost no output conductance, so it moves the output pole little. Attempt 2 lowers the
+   output resistance by the fictive current over VOUT less the reference diode's voltage, about
+   0.25 mS, which is still too little, and attempt 3 buys the no-load phase with the full-load
+   margin, which then misses pm_ldo_full_load. A fix needs a lag zero that moves with the load,
+   or a no-load output conductance of a few mS, and neither fits in the present LDO without a
+   new compensation at full load. The margin at crossover itself rose with the fictive load,
+   from 48.0 to 55.5 deg, and it is 60.1 deg with the present OTA (pm_ldo, least over the
+   corners). Note that a larger output capacitor moves the crossover toward the dip, so the
+   datasheet limits VOUT's capacitor to 4.7 nF.
 
 Current share stretch
    The twenty samples of ``share`` at tt and slow_cold, -40 C gave 0.07 to 5.90% in the CI
